@@ -1,0 +1,104 @@
+# regcells build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := regcells_inv_1 regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+CONFIG := signoff/regcells.toml
+
+BUILD := build
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+SCHEMATICS := $(CELLS:%=$(BUILD)/schematic/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/regcells_$(corner).lib)
+LEF := $(BUILD)/lef/regcells.lef
+VERILOG := $(BUILD)/verilog/regcells.v
+
+.PHONY: all schematics layouts extract liberty views test unit signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: $(LEF) $(LIBERTY) $(VERILOG)
+
+schematics: $(SCHEMATICS)
+layouts: $(LAYOUTS)
+extract: $(BUILD)/extracted/.done
+liberty: $(BUILD)/lib/.done
+
+# Netlist a schematic with xschem, keeping the top level as a subcircuit
+$(BUILD)/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p $(@D) $(BUILD)/xschem/$*/home/.xschem
+	cd $(BUILD)/xschem/$* && HOME=$$PWD/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o $$PWD -N $*.spice $(CURDIR)/$< > xschem.log 2>&1
+	test -s $(BUILD)/xschem/$*/$*.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(BUILD)/xschem/$*/$*.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+# Draw a layout with Magic into GDS, .mag and LEF
+$(BUILD)/gds/%.gds: cells/$$*/$$*.tcl tech/template.tcl
+	@mkdir -p $(BUILD)/magic/$*
+	cd $(BUILD)/magic/$* && REGCELLS_BUILD=$(CURDIR)/$(BUILD) magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	! grep -E '^(Error|.*error while)' $(BUILD)/magic/$*/magic.log
+	test -s $@ && test -s $(BUILD)/lef/$*.lef
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds ;
+
+$(LEF): tech/lef_library.tcl tech/regcells_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
+	tclsh tech/lef_library.tcl tech/regcells_site.lef $(BUILD)/lef $@ $(CELLS)
+
+# Extract every cell as sign-off will simulate it
+$(BUILD)/extracted/.done: $(SCHEMATICS) $(LAYOUTS) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
+	for cell in $(CELLS); do test -s $(BUILD)/extracted/$$cell.spice || exit 1; done
+	touch $@
+
+# Characterise the corners one after another, each on the whole worker pool
+$(BUILD)/lib/.done: $(BUILD)/extracted/.done $(wildcard char/*.tcl) $(wildcard cells/*/*.char.tcl)
+	for corner in $(CORNERS); do \
+	    tclsh char/characterise.tcl --corner $$corner --netlists $(BUILD)/extracted \
+	        --out $(BUILD)/lib $(CELLS) || exit 1; \
+	done
+	touch $@
+
+$(LIBERTY): $(BUILD)/lib/.done ;
+
+$(VERILOG): $(BUILD)/lib/.done char/verilog.tcl
+	@mkdir -p $(@D)
+	tclsh char/verilog.tcl $(BUILD)/lib/typ_1p20V_25C/regcells_typ_1p20V_25C.lib $@
+
+# Copy the built views over the committed ones
+views: all
+	cp $(LEF) lef/regcells.lef
+	for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/regcells_$$corner.lib lib/; done
+	cp $(VERILOG) verilog/regcells.v
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Run unit tests, the whole build and sign-off, timing each step
+test:
+	@mkdir -p $(BUILD)
+	@: > $(BUILD)/times.txt
+	@set -o pipefail; start=$$(date +%s); \
+	$(MAKE) --no-print-directory unit && \
+	echo "unit-tests $$(( $$(date +%s) - start ))" >> $(BUILD)/times.txt
+	@set -o pipefail; start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$$(nproc) all && \
+	echo "build $$(( $$(date +%s) - start ))" >> $(BUILD)/times.txt
+	@set -o pipefail; start=$$(date +%s); \
+	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; status=$$?; \
+	echo "signoff $$(( $$(date +%s) - start ))" >> $(BUILD)/times.txt; \
+	tail -n 1 $(BUILD)/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)' && exit $$status; exit 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,10 @@
+# regcells_fill_1 layout
+
+source [file join [file dirname [info script]] .. .. tech template.tcl]
+set out_dir [expr {[info exists env(REGCELLS_BUILD)] ? $env(REGCELLS_BUILD) : "build"}]
+
+regcells::begin regcells_fill_1 1
+regcells::frame
+
+regcells::finish "CORE SPACER" {VDD VSS} $out_dir
+quit -noprompt
