@@ -18,7 +18,7 @@ namespace eval regcells {
     variable psd_side_ext 0.07
     variable tie_psd_ext 0.07
 
-    variable nmos_bottom 0.45
+    variable nmos_bottom 0.34
     variable nmos_top 1.25
     variable pmos_bottom 1.87
     variable pmos_top 3.06
@@ -35,6 +35,7 @@ namespace eval regcells {
     variable via1 0.19
     variable metal1_min_area 0.09
 
+    variable build_dir [expr {[info exists ::env(REGCELLS_BUILD)] ? $::env(REGCELLS_BUILD) : "build"}]
     variable cell ""
     variable width 0
     variable psd_hints {}
@@ -226,7 +227,8 @@ proc regcells::port_order {names} {
 }
 
 # Set the abstract properties and write .mag, GDS and LEF
-proc regcells::finish {class ports out_dir} {
+proc regcells::finish {class ports} {
+    variable build_dir
     variable cell
     variable width
     variable row_height
@@ -244,11 +246,18 @@ proc regcells::finish {class ports out_dir} {
         property MASKHINTS_PSD $psd_hints
     }
 
-    file mkdir $out_dir/mag $out_dir/gds $out_dir/lef
+    file mkdir $build_dir/mag $build_dir/gds $build_dir/lef
     set here [pwd]
-    cd $out_dir/mag
+    cd $build_dir/mag
     save $cell
     cd $here
-    gds write $out_dir/gds/$cell.gds
-    lef write $out_dir/lef/$cell.lef
+    gds write $build_dir/gds/$cell.gds
+    lef write $build_dir/lef/$cell.lef
+}
+
+# Draw a fill cell, which holds rails, N-well and pSD only
+proc regcells::fill {name sites} {
+    begin $name $sites
+    frame
+    finish "CORE SPACER" {VDD VSS}
 }

@@ -1,10 +1,5 @@
 # regcells_fill_1 layout
 
 source [file join [file dirname [info script]] .. .. tech template.tcl]
-set out_dir [expr {[info exists env(REGCELLS_BUILD)] ? $env(REGCELLS_BUILD) : "build"}]
-
-regcells::begin regcells_fill_1 1
-regcells::frame
-
-regcells::finish "CORE SPACER" {VDD VSS} $out_dir
+regcells::fill regcells_fill_1 1
 quit -noprompt

@@ -1,7 +1,6 @@
 # regcells_inv_1 layout
 
 source [file join [file dirname [info script]] .. .. tech template.tcl]
-set out_dir [expr {[info exists env(REGCELLS_BUILD)] ? $env(REGCELLS_BUILD) : "build"}]
 
 regcells::begin regcells_inv_1 3
 regcells::frame
@@ -31,5 +30,5 @@ regcells::diff_contact ndiffc 0.895 0.52 1.12
 regcells::diff_contact pdiffc 0.895 2.01 2.91
 regcells::pin Y output 0.895 0.47 1.345 2.96
 
-regcells::finish CORE {A Y VDD VSS} $out_dir
+regcells::finish CORE {A Y VDD VSS}
 quit -noprompt

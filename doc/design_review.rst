@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of the library was reviewed before any design work, and a second reading of
+the plan found three more cases. This page lists each finding with its failing case,
+the fix that the library carries and the test or run that covers it. A finding whose
+test does not exist yet has a row in ``signoff/pending`` under ``plan:review:N`` or
+``plan:case:N``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A slow CLK edge closes the evaluation window when CLK drives precharge and
+       evaluation directly. A captured one is lost from a CLK slew of 0.174 ns (ff) to
+       1.1 ns (ss).
+     - high
+     - An internal two-inverter clock buffer (CKP) drives precharge, evaluation and the
+       delay chain. CLK gets a ``max_transition`` of at least 0.5 ns, and its slew axis
+       stops there.
+     - spec row ``late_capture`` at every CLK slew up to ``max_transition``, three
+       corners. Pending until the flip-flop exists.
+   * - 2
+     - A 50%-to-50% window rule passes a flip-flop that does not capture, because X1
+       bottoms out at 0.416 V and the hold loop restores it.
+     - medium
+     - The window is judged by capture: the latest data arrival after the CLK edge that
+       is still captured, at least 30 ps.
+     - spec row ``late_capture``. Pending until the ``window`` bench exists.
+   * - 3
+     - The first release could not build the routed block, because its decoders and
+       clock tree need ``nand2_1``, ``nor2_1`` and ``buf_2``.
+     - high
+     - The buffer and both gates are in the first release, and every later cell names
+       the block logic that uses it.
+     - sign-off check ``routed``. Pending until the cells and the block exist.
+   * - 4
+     - Magic grows pSD cell by cell, so mirrored cells leave pSD gaps (pSD.b), a lone
+       N-well stops at the side (NW.c), and pSD over the N-well tie leaves the well
+       untied.
+     - medium
+     - The pSD band spans the PMOS band 0.07 past each side, the N-well 0.24 past each
+       side, and the tap's band opens around the N-well tie. The PMOS Activ stops at
+       3.06 um, so the pSD around a PMOS gate stays inside the cell.
+     - sign-off checks ``drc`` and ``abutment`` on the five cells of this release,
+       which pass in the run of ``make test``.
+   * - 5
+     - ``tapcell -distance 30`` leaves taps 59.52 um apart and none at row ends, so an
+       NMOS lies about 29.5 um from every substrate tie (LU.b).
+     - medium
+     - ``tapcell -distance 15`` with ``regcells_tap_1`` as the end cap of every row.
+     - sign-off check ``routed``. Pending until the block exists.
+   * - 6
+     - Full 7 by 7 tables and bisected 4 by 4 constraints at three corners break the
+       CI budget.
+     - high
+     - 3 by 3 constraints searched to 2% or 2 ps, the CLK slew axis capped, pulse
+       widths as scalars, and a logged transient count and CPU time for each cell and
+       corner.
+     - The characteriser logs both figures for every cell and corner, and CI prints
+       them with its minutes by stage. The flip-flop part is pending.
+   * - 7
+     - Without the keeper, leakage into and out of X2 balances, so the no-keeper fault
+       could go uncaught.
+     - medium
+     - The ``x2_hold`` bench sinks 1 nA from X2 during a 10 us stop.
+     - spec rows ``x2_retention`` and ``x2_retention_q`` and the fault
+       ``mxdfr_no_keeper``. Pending until the flip-flop exists.
+   * - 8
+     - With Q inside the QB hold loop, the minimum CLK and RESET_B pulse widths grow
+       with the Q load.
+     - medium
+     - Q has its own inverter outside the loop, and pulse widths are characterised at
+       the heaviest load.
+     - sign-off check ``arcs``. Pending until the sequential characterisation exists.
+   * - 9
+     - The area bar left no room, and the 28-site trigger for a template review could
+       never be reached.
+     - medium
+     - The NMOS row of the flip-flop is drawn first, and more than 35 sites triggers a
+       template review. The locked bar is 63.7 um2, and the density goal moves to
+       ``regcells_mxdfr_4``.
+     - the locked goal on ``regcells_mxdfr_1.area_um2`` and the note in the template
+       page. Pending until the flip-flop is drawn.
+   * - 10
+     - Zero errors over 30 mismatch samples does not bound the failure rate.
+     - low
+     - A continuous margin for each sample, bounded at mean less three sigma.
+     - spec row ``late_capture_mismatch``. Pending until the ``window_mc`` bench
+       exists.
+
+Cases of the second reading
+---------------------------
+
+None of these cases has been simulated yet, because the cells they concern are not
+built. Each rule below is part of the cell's description and is built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - #
+     - Case
+     - Rule for the part
+     - State
+   * - 1
+     - In a storage bit, D0 is tied to Q. On a capture of a one after a one, X2 dips
+       before X1 falls, QB rises and Q dips, which weakens the stack that discharges
+       X1. No specification row gates this dip.
+     - A ``capture`` row of the project's configuration: the lowest Q for a one after
+       a one, with D0 driven by Q and data at the setup limit, at least 90% of VDD at
+       every corner and under mismatch.
+     - not built yet, ``plan:case:1``
+   * - 2
+     - With CLK high after a captured one, a short RESET_B pulse can flip QB but not
+       X1, and the X1 hold loop then restores Q to one. A width measured with CLK low
+       misses this.
+     - The RESET_B pulse width is measured with CLK low and with CLK high after a
+       captured one, Q must stay zero after release, and Liberty takes the greater
+       width.
+     - not built yet, ``plan:case:2``
+   * - 3
+     - The busy bit planned for ``regcells_anddfr_1`` takes Q & !clear, so after
+       reset it stays zero for ever and synthesis may remove it.
+     - The busy bit takes (Q | set) & !clear, with the OR built from the library's
+       gates and the final AND in ``regcells_anddfr_1``.
+     - not built yet, ``plan:case:3``

@@ -1,0 +1,94 @@
+Template
+========
+
+Every regcells cell is drawn on one template, 3.36 um high, with a 0.48 um site. The
+row holds eight Metal1 pitches of 0.42 um, one fewer than the kit's 3.78 um rows, so
+a row of regcells is 11% lower than a row of ``sg13g2_stdcell``. Six signal tracks
+remain between the rails. Logic cells carry no
+substrate or N-well ties. Ties come from ``regcells_tap_1``, which you place with
+OpenROAD's ``tapcell``.
+
+The Magic procedures that draw these features are in ``tech/template.tcl``, and the
+site is defined in ``tech/regcells_site.lef``.
+
+Numbers
+-------
+
+All values are in um. Heights are measured from the cell's lower edge, which is the
+centre of the VSS rail. Rows flip about the shared rail, so every rule below holds in
+both orientations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - ``regcells_site``, CLASS CORE, SYMMETRY Y, 0.48 by 3.36
+   * - Cell width
+     - a multiple of 0.48
+   * - Rails
+     - Metal1, 0.44 wide, centred on y = 0 (VSS) and y = 3.36 (VDD), full cell width
+   * - Metal1 signal tracks
+     - y = 0.63 + 0.42 k, k = 0 to 5
+   * - Metal2 tracks
+     - x = 0.24 + 0.48 k, vertical
+   * - Pins
+     - Metal1 only, each covering at least one crossing of a Metal1 and a Metal2 track
+       with room for a Via1
+   * - Metal1 area
+     - at least 0.09 um2 for every shape, pins included (M1.d)
+   * - N-well
+     - y = 1.56 to 3.67, and 0.24 past each side
+   * - pSD band
+     - y = 1.69 to 3.36, and 0.07 past each side
+   * - pSD around a PMOS gate
+     - 0.30, added by Magic
+   * - NMOS Activ
+     - y = 0.34 to 1.25
+   * - PMOS Activ
+     - y = 1.87 to 3.06
+   * - Gate contacts
+     - one row between the NMOS and PMOS Activ, on the track at y = 1.47
+   * - Edge keep-out
+     - Activ 0.105, GatPoly 0.09 and signal Metal1 0.09 from every cell edge
+
+The NMOS limit of 0.34 keeps every NMOS gate 0.30 from the pSD of a substrate tie in
+the next row (pSD.j). The PMOS limit of 3.06 keeps the pSD that Magic draws 0.30
+around each PMOS gate inside the cell. Where it crossed the VDD edge, it left a thin
+pSD sliver beside a tap in the next row (pSD.a, pSD.b).
+
+The pSD band is drawn as the cell property ``MASKHINTS_PSD``, because Magic derives
+pSD cell by cell from the P+ diffusion and would leave gaps between abutting cells.
+
+Taps and end caps
+-----------------
+
+``regcells_tap_1`` is 0.96 wide. It carries a substrate tie under the VSS rail and an
+N-well tie at the foot of the N-well, strapped up to VDD on Metal1. The substrate tie
+has its own pSD, from the VSS edge to 0.07 past its Activ. The band pSD of the tap
+opens around the N-well tie, so no pSD lies over it and no narrow pSD is left at the
+VDD edge, whichever cell lies in the next row.
+
+The same cell is the end cap of every row. Place it with
+
+.. code-block:: tcl
+
+   tapcell -distance 15 -tapcell_master regcells_tap_1 -endcap_master regcells_tap_1
+
+With this distance, OpenROAD places taps in a checkerboard, 29.76 apart within a row
+and offset between rows, and an end cap at both ends of every row. Every device is
+then within about 15 um of a tie, which meets the 20 um of LU.a and LU.b.
+
+Fill cells
+----------
+
+``regcells_fill_1``, ``_2`` and ``_4`` hold rails, N-well and the pSD band only. They
+keep wells and implants continuous where the placer leaves space.
+
+Flip-flop width
+---------------
+
+The width of ``regcells_mxdfr_1`` is set by its NMOS row. That row is drawn and
+measured before any other part of the flip-flop. If it needs more than 35 sites
+(16.8 um, 56.4 um2), the template is reviewed before more cells are drawn.

@@ -1,0 +1,54 @@
+# regcells
+
+regcells is a register-file cell library for IHP SG13G2 blocks. Its central cell is a
+pulsed hybrid flip-flop with a 2:1 multiplexer merged into its dynamic front end and an
+asynchronous active-low reset, re-sized for 1.2 V `sg13_lv` devices. In a register file
+it takes the place of the kit's `sg13g2_mux2_1` in front of `sg13g2_dfrbp_1`. Every cell
+sits on the library's own 3.36 um template with a 0.48 um site, and ties come from a
+tap cell that is also the row end cap. Each cell is drawn from an xschem schematic and
+a Magic Tcl layout script, extracted by `signoff extract`, and characterised with
+ngspice by the project's own Tcl characteriser.
+
+This release holds the template, `regcells_inv_1`, `regcells_tap_1` and
+`regcells_fill_1`, `_2` and `_4`. The flip-flop and the other cells of the plan are
+listed in `signoff/pending` until they are built.
+
+## Set-up
+
+You need a machine with the SG13G2 kit under `$PDK_ROOT` and the tools named below.
+
+```
+make         # builds every cell and view on the kit under $PDK_ROOT
+make test    # unit tests, full build, signoff run
+```
+
+`make` writes everything into `build/`. The committed views in `lib/`, `lef/` and
+`verilog/` must equal the rebuilt ones, and `make views` copies the rebuilt ones over
+them.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and arcs against ngspice, the specification's rows and goals |
+| xschem | schematics and their netlists |
+| Magic | layout from Tcl scripts, GDS and LEF |
+| ngspice | characterisation and benches |
+| KLayout, netgen | run by `signoff` for DRC and LVS |
+| Tcl 8.6 with tcllib | the characteriser, the Liberty and Verilog writers, the unit tests |
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending` with its reason, which is the state of this release.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/CELL/` | schematic and symbol, Magic layout script, characterisation description |
+| `tech/` | template numbers and drawing procedures, site LEF, LEF library writer |
+| `char/` | characteriser, Liberty and Verilog writers |
+| `lib/`, `lef/`, `verilog/` | committed views |
+| `signoff/` | sign-off configuration, locked limits, open items |
+| `tests/` | unit tests, own cases, fixtures, planted faults |
+| `doc/` | template, design review |
