@@ -1,0 +1,11 @@
+# regcells_inv_1 characterisation
+
+kind combinational
+area 4.8384
+size 1.44 3.36
+footprint inv
+
+pin A input
+pin Y output -function "!A" -max_capacitance 0.3
+
+arc combinational -from A -to Y

@@ -1,0 +1,251 @@
+# Combinational arcs
+
+namespace eval arcs::combinational {
+    variable measures {delay slew qsupply isupply qinput iinput vstart vfinal}
+    # Settling time is 3 ns plus 40 ns per pF of the heaviest load
+    variable lead 50e-12
+    variable settle 3e-9
+    variable settle_per_farad 4e4
+    variable longest_step 10e-12
+}
+
+# Side states in which the related pin moves the output, with both its edges.
+# Each case is a dict of side levels, input edge and output edge.
+proc arcs::combinational::cases {description arc} {
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set pins [dict get $description pins]
+    if {![dict exists $pins $from] || [dict get $pins $from direction] ne "input"} {
+        error "arc $from to $to: $from is no input"
+    }
+    if {![dict exists $pins $to] || [dict get $pins $to direction] ne "output"} {
+        error "arc $from to $to: $to is no output"
+    }
+    set function [dict get $pins $to function]
+    set sides [lsearch -all -inline -not -exact [cell::inputs $description] $from]
+
+    set found {}
+    foreach state [function::states $sides] {
+        set low [function::evaluate $function [dict merge $state [list $from 0]]]
+        set high [function::evaluate $function [dict merge $state [list $from 1]]]
+        if {$low == $high} {
+            continue
+        }
+        foreach edge {rise fall} {
+            set output [expr {($edge eq "rise") == ($high > $low) ? "rise" : "fall"}]
+            lappend found [dict create side $state input $edge output $output]
+        }
+    }
+    if {![llength $found]} {
+        error "arc $from to $to: by the function of $to, $from never moves it"
+    }
+    return $found
+}
+
+proc arcs::combinational::side_label {state} {
+    if {![dict size $state]} {
+        return all
+    }
+    set label ""
+    dict for {pin level} $state {
+        append label $pin$level
+    }
+    return $label
+}
+
+# Time frame of one deck, in seconds.
+# The input ramp lasts slew/0.6 because the index gives its 20-80% time. The
+# stop time leaves the heaviest load time to settle, so every load of the deck
+# shares it.
+proc arcs::combinational::window {slew} {
+    variable lead
+    variable settle
+    variable settle_per_farad
+    variable longest_step
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set heaviest [expr {[lindex $library::loads end] * 1e-12}]
+    set stop [expr {$lead + $ramp + $settle + $settle_per_farad * $heaviest}]
+    set step [expr {min($longest_step, max($ramp / 10, 1e-12))}]
+    return [dict create ramp $ramp stop $stop step $step]
+}
+
+# The measures of one load, as ngspice control lines
+proc arcs::combinational::measure_lines {from to case window vdd} {
+    variable lead
+    set input_node [deck::node $from]
+    set output_node [deck::node $to]
+    set input [dict get $case input]
+    set output [dict get $case output]
+    set middle [expr {$vdd * $library::middle}]
+    set lower [expr {$vdd * $library::lower}]
+    set upper [expr {$vdd * $library::upper}]
+    set stop [deck::number [dict get $window stop]]
+    set end [deck::number [expr {[dict get $window stop] - 1e-12}]]
+    if {$output eq "rise"} {
+        set transition "trig v($output_node) val=$lower rise=1 targ v($output_node) val=$upper rise=1"
+    } else {
+        set transition "trig v($output_node) val=$upper fall=1 targ v($output_node) val=$lower fall=1"
+    }
+    return [list \
+        "meas tran delay trig v($input_node) val=$middle $input=1 targ v($output_node) val=$middle $output=1" \
+        "meas tran slew $transition" \
+        "meas tran qsupply integ i(vvdd) from=0 to=$stop" \
+        "meas tran isupply find i(vvdd) at=$end" \
+        "meas tran qinput integ i(v$input_node) from=0 to=$stop" \
+        "meas tran iinput find i(v$input_node) at=$end" \
+        "meas tran vstart find v($output_node) at=[deck::number [expr {$lead / 2}]]" \
+        "meas tran vfinal find v($output_node) at=$end"]
+}
+
+# One deck per case and input slew, looping over the loads
+proc arcs::combinational::jobs {context arc} {
+    variable measures
+    variable lead
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set output_node [deck::node $to]
+    set points [lmap load $library::loads {deck::number [expr {$load * 1e-12}]}]
+
+    set jobs {}
+    foreach case [cases $description $arc] {
+        set label [side_label [dict get $case side]]
+        set input [dict get $case input]
+
+        # Hold side inputs and load every output
+        set sides {}
+        dict for {pin level} [dict get $case side] {
+            lappend sides [deck::level $pin [expr {$level * $vdd}]]
+        }
+        set loads {}
+        foreach output [cell::outputs $description] {
+            set node [deck::node $output]
+            lappend loads "cload_$node $node 0 [lindex $points 0]"
+        }
+
+        # Write a deck for each slew
+        set index 0
+        foreach slew $library::slews {
+            set window [window $slew]
+            set step [dict get $window step]
+            set levels [expr {$input eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+            set ramp [deck::ramp $from $lead [dict get $window ramp] {*}$levels]
+            set control [list "foreach load [join $points]" \
+                "alter cload_$output_node \$load" \
+                "tran [deck::number [expr {$step / 10}]] [deck::number [dict get $window stop]] 0 [deck::number $step]" \
+                "echo point \$load" \
+                {*}[measure_lines $from $to $case $window $vdd] \
+                "destroy all" \
+                end]
+            set spec [dict create title "$from to $to, $input, slew $slew ns" corner $corner \
+                netlist [dict get $context netlist] cell $description \
+                sources [list $ramp {*}$sides] loads $loads control $control]
+            lappend jobs [dict create \
+                id "[dict get $context prefix].$from-$to.$label.$input.s$index" \
+                label "$name $from>$to $label $input slew $slew" \
+                deck [deck::text $spec] points $points measures $measures transients [llength $points] \
+                case $case slew $index stop [dict get $window stop]]
+            incr index
+        }
+    }
+    return $jobs
+}
+
+# Turn one point's measures into delay and slew (ns), energy (pJ) and input charge over swing (pF).
+# Energy is what VDD delivers beyond its end current, less the load's C*VDD^2 when VDD charges it.
+proc arcs::combinational::point {values case stop load vdd what} {
+    dict with values {}
+    set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+    limits::settled "$what: output before the edge" $vstart [lindex $rails 0] $vdd
+    limits::settled "$what: output at the end" $vfinal [lindex $rails 1] $vdd
+    set energy [expr {-$vdd * ($qsupply - $isupply * $stop)}]
+    if {[dict get $case output] eq "rise"} {
+        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+    }
+    set charge [expr {$qinput - $iinput * $stop}]
+    return [dict create delay [expr {$delay * 1e9}] slew [expr {$slew * 1e9}] \
+        energy [expr {$energy * 1e12}] capacitance [expr {abs($charge) / $vdd * 1e12}]]
+}
+
+proc arcs::combinational::collect {context arc results} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set vdd [dict get $context corner vdd]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set loads $library::loads
+    set points [lmap load $loads {deck::number [expr {$load * 1e-12}]}]
+
+    # Gather the rows of each case
+    set measured [dict create]
+    foreach id [dict keys $results] {
+        if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
+            continue
+        }
+        set job [dict get $results $id job]
+        set case [dict get $job case]
+        set values [dict get $results $id values]
+        set slew [lindex $library::slews [dict get $job slew]]
+        set row {}
+        foreach key $points load $loads {
+            set what "$name $from>$to [side_label [dict get $case side]] [dict get $case input] slew $slew load $load"
+            lappend row [point [dict get $values $key] $case [dict get $job stop] $load $vdd $what]
+        }
+        dict set measured $case [dict get $job slew] $row
+    }
+
+    # Build the tables of each output edge
+    set contributions {}
+    set senses {}
+    set tables [dict create]
+    set count [llength $library::slews]
+    foreach edge {rise fall} {
+        set gathered [dict create delay {} slew {} energy {}]
+        dict for {case rows} $measured {
+            if {[dict get $case output] ne $edge} {
+                continue
+            }
+            if {[dict size $rows] != $count} {
+                error "$name $from>$to: [dict size $rows] of $count slews were measured"
+            }
+            lappend senses [expr {[dict get $case input] eq $edge ? "positive_unate" : "negative_unate"}]
+            foreach key {delay slew energy} {
+                dict lappend gathered $key [tables::build $count [llength $loads] [list apply {{rows key i j} {
+                    dict get [lindex [dict get $rows $i] $j] $key
+                }} $rows $key]]
+            }
+            set first [lindex [dict get $rows 0] 0]
+            lappend contributions [list capacitance $from [dict get $case input] [dict get $first capacitance]]
+        }
+        if {![llength [dict get $gathered delay]]} {
+            error "$name $from>$to: no case makes $to $edge"
+        }
+
+        # Keep the slowest side state for timing and the mean for energy
+        set delay [tables::greatest [dict get $gathered delay]]
+        set slew [tables::greatest [dict get $gathered slew]]
+        limits::positive "$name $from>$to cell_$edge" $delay
+        limits::growing "$name $from>$to cell_$edge" $delay $loads
+        limits::positive "$name $from>$to ${edge}_transition" $slew
+        limits::growing "$name $from>$to ${edge}_transition" $slew $loads
+        dict set tables $edge [dict create delay $delay slew $slew energy [tables::mean [dict get $gathered energy]]]
+    }
+
+    # Write the timing and power groups
+    set senses [lsort -unique $senses]
+    set timing [list [list string related_pin $from]]
+    lappend timing [list attr timing_sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]]
+    lappend timing {attr timing_type combinational}
+    set power [list [list string related_pin $from]]
+    foreach edge {rise fall} {
+        set edge_tables [dict get $tables $edge]
+        lappend timing [liberty::table cell_$edge $library::delay_template $library::slews $loads [dict get $edge_tables delay]]
+        lappend timing [liberty::table ${edge}_transition $library::delay_template $library::slews $loads [dict get $edge_tables slew]]
+        lappend power [liberty::table ${edge}_power $library::power_template $library::slews $loads [dict get $edge_tables energy]]
+    }
+    lappend contributions [list pin $to [list group timing {} $timing]] [list pin $to [list group internal_power {} $power]]
+    return $contributions
+}

@@ -1,0 +1,65 @@
+# ngspice decks
+
+namespace eval deck {
+    # Tight tolerances because the energy at heavy loads is a small difference of large charges
+    variable options "method=gear reltol=1e-5 abstol=1e-13 chgtol=1e-17"
+}
+
+# Write the start-up file that every deck of a run folder reads
+proc deck::spiceinit {folder} {
+    file mkdir $folder
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue"]
+    foreach file [corners::osdi] {
+        lappend lines "osdi $file"
+    }
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+
+proc deck::node {pin} {
+    return [string tolower $pin]
+}
+
+proc deck::number {value} {
+    return [format %.9g $value]
+}
+
+# A straight ramp from one level to the other, starting at t0
+proc deck::ramp {pin start duration from to} {
+    set node [node $pin]
+    set end [expr {$start + $duration}]
+    return "v$node $node 0 pwl(0 [number $from] [number $start] [number $from] [number $end] [number $to])"
+}
+
+proc deck::level {pin volts} {
+    set node [node $pin]
+    return "v$node $node 0 dc [number $volts]"
+}
+
+# Assemble a deck from its parts
+# The spec holds title, corner, netlist, cell, sources, loads, control and,
+# optionally, options (which replace the default transient options).
+proc deck::text {spec} {
+    variable options
+    set corner [dict get $spec corner]
+    set cell [dict get $spec cell]
+    set name [dict get $cell name]
+    set vdd [dict get $corner vdd]
+
+    set lines [list "* $name [dict get $spec title] at [dict get $corner name]"]
+    lappend lines {*}[corners::models $corner]
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=$vdd"
+    lappend lines ".include \"[file normalize [dict get $spec netlist]]\""
+    set nodes [lmap port [cell::ports $cell] {node $port}]
+    lappend lines "xdut [join $nodes] $name"
+    lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    lappend lines {*}[dict get $spec sources] {*}[dict get $spec loads]
+    if {[dict exists $spec options]} {
+        lappend lines ".option [dict get $spec options]"
+    } else {
+        lappend lines ".option $options"
+    }
+    lappend lines .control {*}[dict get $spec control] quit .endc .end
+    return "[join $lines \n]\n"
+}

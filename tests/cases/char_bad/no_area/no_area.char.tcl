@@ -1,0 +1,3 @@
+# Area left out
+
+kind tap

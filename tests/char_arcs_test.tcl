@@ -1,0 +1,97 @@
+# Arc collection and pool tests
+
+namespace eval arccases {
+    variable corner [corners::get typ_1p20V_25C]
+    variable xor [dict create name xor2 kind combinational area 1 size {} footprint "" arcs {} \
+        pins {A {direction input} B {direction input} Y {direction output function "A^B"}}]
+}
+
+# Results for every job of the XOR's A to Y arc, with side state B=slow taking twice as long
+proc arccases::results {slow} {
+    variable corner
+    variable xor
+    set vdd [dict get $corner vdd]
+    set context [dict create cell $xor corner $corner prefix xor2 netlist xor2.spice]
+    set results [dict create]
+    foreach job [arcs::combinational::jobs $context {kind combinational from A to Y}] {
+        set case [dict get $job case]
+        set factor [expr {[dict get $case side B] == $slow ? 2.0 : 1.0}]
+        set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+        set values [dict create]
+        set column 1
+        foreach point [dict get $job points] {
+            dict set values $point [dict create delay [expr {$factor * $column * 1e-11}] \
+                slew [expr {$factor * $column * 2e-11}] qsupply -1e-15 isupply 0 qinput -3e-15 iinput 0 \
+                vstart [lindex $rails 0] vfinal [lindex $rails 1]]
+            incr column
+        }
+        dict set results [dict get $job id] [dict create values $values job $job]
+    }
+    return [list $context $results]
+}
+
+proc arccases::timing {contributions} {
+    foreach item $contributions {
+        if {[lindex $item 0] eq "pin" && [lindex $item 2 1] eq "timing"} {
+            return [lindex $item 2]
+        }
+    }
+    error "no timing group"
+}
+
+test "arcs: the slowest side state sets the delay, in either order" {
+    foreach slow {0 1} {
+        lassign [arccases::results $slow] context results
+        set timing [arccases::timing [arcs::combinational::collect $context {kind combinational from A to Y} $results]]
+        same non_unate [liberty::value $timing timing_sense] "timing_sense"
+        foreach edge {rise fall} {
+            set table [liberty::lookup [lindex [liberty::groups $timing cell_$edge] 0]]
+            same 0.02 [lindex [dict get $table values] 0 0] "cell_$edge with B=$slow slow"
+            set table [liberty::lookup [lindex [liberty::groups $timing ${edge}_transition] 0]]
+            same 0.04 [lindex [dict get $table values] 0 0] "${edge}_transition with B=$slow slow"
+        }
+    }
+}
+
+test "arcs: an output that has not settled stops the collection" {
+    lassign [arccases::results 1] context results
+    set id [lindex [dict keys $results] 0]
+    set point [lindex [dict keys [dict get $results $id values]] end]
+    set rail [dict get $results $id values $point vfinal]
+    dict set results $id values $point vfinal [expr {abs($rail - 0.0121)}]
+    fails {output at the end is .* more than 1% of VDD} {
+        arcs::combinational::collect $context {kind combinational from A to Y} $results
+    }
+}
+
+test "pool: follow-up jobs run, and the first failure stops the rest" {
+    set folder $harness::scratch/pool
+    set good [file normalize tests/cases/char_point.log]
+    set job [dict create id first label first deck "* first\n" points {1} measures {value} transients 1 \
+        next {apply {{job values} {
+            if {[dict get $values 1 value] != 1.5} {
+                error "follow-up saw [dict get $values 1 value]"
+            }
+            return [list [dict create id second label second deck "* second\n" points {1} measures {value} transients 1]]
+        }}}]
+    with_env [list REGCELLS_NGSPICE "tclsh [file normalize tests/cases/char_fake_ngspice.tcl]" REGCELLS_FAKE_OUTPUT $good] {
+        set done [pool::run [list $job] $folder -workers 2]
+    }
+    same {first second} [lsort [dict keys $done]] "jobs run"
+
+    set broken [lmap id {a b c d} {dict create id $id label $id deck "* $id\n" points {1} measures {missing} transients 1}]
+    with_env [list REGCELLS_NGSPICE "tclsh [file normalize tests/cases/char_fake_ngspice.tcl]" REGCELLS_FAKE_OUTPUT $good] {
+        fails {^a: no missing at point 1} {pool::run $broken $folder -workers 1}
+    }
+    foreach id {b c d} {
+        if {[file exists $folder/w1/$id.sp]} {
+            error "job $id ran after the first failure"
+        }
+    }
+}
+
+test "pool: worker count must be a positive integer" {
+    with_env {REGCELLS_JOBS 3} {same 3 [pool::workers]}
+    with_env {REGCELLS_JOBS 0} {fails {positive integer} {pool::workers}}
+    with_env {REGCELLS_JOBS two} {fails {positive integer} {pool::workers}}
+}
