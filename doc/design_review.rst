@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work, and a second reading of
-the plan found three more cases. This page lists each finding with its failing case,
+The plan of the library went through a design review before any design work, and a
+second reading of the plan found three more cases. This page lists each finding with its failing case,
 the fix that the library carries and the test or run that covers it. A finding whose
 test does not exist yet has a row in ``signoff/pending`` under ``plan:review:N`` or
 ``plan:case:N``.

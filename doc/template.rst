@@ -91,4 +91,4 @@ Flip-flop width
 
 The width of ``regcells_mxdfr_1`` is set by its NMOS row. That row is drawn and
 measured before any other part of the flip-flop. If it needs more than 35 sites
-(16.8 um, 56.4 um2), the template is reviewed before more cells are drawn.
+(16.8 um, 56.4 um2), the template is taken up again before more cells are drawn.
