@@ -18,10 +18,13 @@ namespace eval regcells {
     variable psd_side_ext 0.07
     variable tie_psd_ext 0.07
 
-    variable nmos_bottom 0.34
+    variable nmos_bottom 0.36
     variable nmos_top 1.25
     variable pmos_bottom 1.87
     variable pmos_top 3.06
+    variable channel_y 1.69
+    variable low_pad_y 1.32
+    variable high_pad_y 2.06
 
     variable activ_keepout 0.105
     variable poly_keepout 0.09
@@ -36,6 +39,8 @@ namespace eval regcells {
     variable metal1_min_area 0.09
 
     variable build_dir [expr {[info exists ::env(REGCELLS_BUILD)] ? $::env(REGCELLS_BUILD) : "build"}]
+    variable diff_contact_y
+    array set diff_contact_y {n 0.45 p 2.75}
     variable cell ""
     variable width 0
     variable psd_hints {}
@@ -132,13 +137,17 @@ proc regcells::poly_contact {x y} {
 }
 
 # Draw a substrate tie under VSS, with its own pSD
+# The pSD stops 0.155 short of the rail's centre, so the ties of two rows
+# stay a full pSD space apart, whatever their offset.
 proc regcells::substrate_tie {x0 x1} {
     variable activ_keepout
     variable contact
     variable activ_contact_enc
     variable metal1_endcap
     variable tie_psd_ext
-    set y0 [expr {$activ_keepout + 0.005}]
+    set psd_floor 0.155
+    set psd_enclosure 0.03
+    set y0 [expr {$psd_floor + $psd_enclosure}]
     set y1 [expr {$y0 + $contact + 2 * $activ_contact_enc}]
     set xc [expr {($x0 + $x1) / 2.0}]
 
@@ -146,7 +155,7 @@ proc regcells::substrate_tie {x0 x1} {
     rect psc [expr {$xc - $contact / 2.0}] [expr {$y0 + $activ_contact_enc}] \
         [expr {$xc + $contact / 2.0}] [expr {$y1 - $activ_contact_enc}]
     rect metal1 $x0 0 $x1 [expr {$y1 - $activ_contact_enc + $metal1_endcap}]
-    psd_hint [expr {$x0 - $tie_psd_ext}] 0 [expr {$x1 + $tie_psd_ext}] [expr {$y1 + $tie_psd_ext}]
+    psd_hint [expr {$x0 - $tie_psd_ext}] $psd_floor [expr {$x1 + $tie_psd_ext}] [expr {$y1 + $tie_psd_ext}]
 }
 
 # Draw an N-well tie at the foot of the PMOS band, strapped up to VDD
@@ -260,4 +269,162 @@ proc regcells::fill {name sites} {
     begin $name $sites
     frame
     finish "CORE SPACER" {VDD VSS}
+}
+
+# Draw a row of devices that share diffusion, left to right from x
+# Items: {contact NET}, {gate NET W ?L?} and {gap ?SPACE?}. An NMOS row sits
+# on nmos_bottom and a PMOS row hangs from pmos_top. Returns a dict of the
+# gate and contact positions, so that the cell script can wire them.
+proc regcells::chain {type x items} {
+    variable nmos_bottom
+    variable pmos_top
+    variable contact
+    variable contact_gate
+    variable activ_contact_enc
+    set end_extension [expr {$activ_contact_enc + $contact + $contact_gate}]
+    set contact_gap [expr {2 * $contact_gate + $contact}]
+    set places [dict create gates {} contacts {}]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set device [expr {$type eq "n" ? "nmos" : "pmos"}]
+    set diff_contact [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+
+    # Find the device width on either side of every item
+    set widths {}
+    foreach item $items {
+        if {[lindex $item 0] eq "gate"} {
+            lappend widths [lindex $item 2]
+        }
+    }
+    set gate_index 0
+    set cursor $x
+    set count [llength $items]
+    for {set index 0} {$index < $count} {incr index} {
+        set item [lindex $items $index]
+        set kind [lindex $item 0]
+        set left_width [lindex $widths [expr {max($gate_index - 1, 0)}]]
+        set right_width [lindex $widths [expr {min($gate_index, [llength $widths] - 1)}]]
+        switch -- $kind {
+            contact {
+                set first [expr {$index == 0}]
+                set last [expr {$index == $count - 1}]
+                set before [expr {$first ? $activ_contact_enc : $contact_gate}]
+                set after [expr {$last ? $activ_contact_enc : $contact_gate}]
+                set cx [expr {$cursor + $before}]
+                set end [expr {$cx + $contact + $after}]
+                set middle [step_at $cursor $end $left_width $right_width]
+                row_diff $type $diff $cursor $middle [expr {$first ? $right_width : $left_width}]
+                row_diff $type $diff $middle $end [expr {$last ? $left_width : $right_width}]
+                row_contact $type $diff_contact $cx
+                dict lappend places contacts [list [lindex $item 1] $cx]
+                set cursor $end
+            }
+            gate {
+                lassign $item - net width length
+                if {$length eq ""} {
+                    set length 0.13
+                }
+                row_gate $type $device $cursor $length $width
+                dict lappend places gates [list $net $cursor $length $width]
+                set cursor [expr {$cursor + $length}]
+                incr gate_index
+            }
+            gap {
+                set space [lindex $item 1]
+                if {$space eq ""} {
+                    set space 0.35
+                }
+                set middle [step_at $cursor [expr {$cursor + $space}] $left_width $right_width]
+                row_diff $type $diff $cursor $middle $left_width
+                row_diff $type $diff $middle [expr {$cursor + $space}] $right_width
+                set cursor [expr {$cursor + $space}]
+            }
+            default {
+                error "unknown chain item $item"
+            }
+        }
+    }
+    dict set places end $cursor
+    return $places
+}
+
+# Step the diffusion width where the wider device keeps its full extension
+proc regcells::step_at {x0 x1 left_width right_width} {
+    set extension 0.23
+    if {$left_width < $right_width} {
+        return [expr {max($x1 - $extension, $x0)}]
+    }
+    if {$left_width > $right_width} {
+        return [expr {min($x0 + $extension, $x1)}]
+    }
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+proc regcells::row_span {type width} {
+    variable nmos_bottom
+    variable pmos_top
+    if {$type eq "n"} {
+        return [list $nmos_bottom [expr {$nmos_bottom + $width}]]
+    }
+    return [list [expr {$pmos_top - $width}] $pmos_top]
+}
+
+proc regcells::row_diff {type layer x0 x1 width} {
+    lassign [row_span $type $width] y0 y1
+    rect $layer $x0 $y0 $x1 $y1
+}
+
+# Draw a gate with its end caps
+proc regcells::row_gate {type device x length width} {
+    lassign [row_span $type $width] y0 y1
+    gate $device $x $length $y0 $y1
+}
+
+# Place one contact next to the rail side of the row
+proc regcells::row_contact {type layer x} {
+    variable contact
+    variable diff_contact_y
+    lassign $diff_contact_y($type) y0
+    rect $layer $x $y0 [expr {$x + $contact}] [expr {$y0 + $contact}]
+}
+
+# Draw a gate contact on the low or high pad row, centred at x
+proc regcells::pad {row x} {
+    variable low_pad_y
+    variable high_pad_y
+    poly_contact $x [expr {$row eq "low" ? $low_pad_y : $high_pad_y}]
+}
+
+# Draw a via between Metal1 and Metal2 centred at (x, y)
+# The Metal1 and Metal2 end caps lie along the given directions.
+proc regcells::via {x y {metal1_dir h} {metal2_dir v}} {
+    set half 0.10
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach {layer dir side end} [list metal1 $metal1_dir 0.105 0.145 metal2 $metal2_dir 0.10 0.145] {
+        if {$dir eq "h"} {
+            rect $layer [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+        } else {
+            rect $layer [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+        }
+    }
+}
+
+# Draw a wire of a given width between two points on one axis
+proc regcells::wire {layer x0 y0 x1 y1 {width ""}} {
+    if {$width eq ""} {
+        set width [expr {$layer eq "metal1" ? 0.16 : 0.20}]
+    }
+    set half [expr {$width / 2.0}]
+    if {$y0 == $y1} {
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {$y0 - $half}] [expr {max($x0, $x1) + $half}] [expr {$y0 + $half}]
+    } else {
+        rect $layer [expr {$x0 - $half}] [expr {min($y0, $y1) - $half}] [expr {$x0 + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}
+
+# Draw a via between Metal2 and Metal3 centred at (x, y), Metal3 along x
+proc regcells::via2 {x y} {
+    set half 0.10
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] [expr {$x + 0.10}] [expr {$y + 0.145}]
+    rect metal3 [expr {$x - 0.145}] [expr {$y - 0.10}] [expr {$x + 0.145}] [expr {$y + 0.10}]
 }
