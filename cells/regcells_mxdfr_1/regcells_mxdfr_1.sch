@@ -41,32 +41,32 @@ C {lab_pin.sym} 220 120 0 1 {name=l13 lab=CKP}
 C {lab_pin.sym} 180 150 0 0 {name=l14 lab=CKN}
 C {lab_pin.sym} 220 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 150 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP3 l=0.30u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP3 l=0.35u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 1 {name=l17 lab=CKD1}
 C {lab_pin.sym} 380 -150 0 0 {name=l18 lab=CKP}
 C {lab_pin.sym} 420 -180 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -150 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MN3 l=0.30u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MN3 l=0.35u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l21 lab=CKD1}
 C {lab_pin.sym} 380 150 0 0 {name=l22 lab=CKP}
 C {lab_pin.sym} 420 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 150 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MP4 l=0.30u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MP4 l=0.35u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -120 0 1 {name=l25 lab=CKD2}
 C {lab_pin.sym} 580 -150 0 0 {name=l26 lab=CKD1}
 C {lab_pin.sym} 620 -180 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 620 -150 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MN4 l=0.30u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MN4 l=0.35u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l29 lab=CKD2}
 C {lab_pin.sym} 580 150 0 0 {name=l30 lab=CKD1}
 C {lab_pin.sym} 620 180 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 150 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MP5 l=0.30u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MP5 l=0.35u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -120 0 1 {name=l33 lab=CLKB}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 lab=CKD2}
 C {lab_pin.sym} 820 -180 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 820 -150 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=MN5 l=0.30u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=MN5 l=0.35u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 120 0 1 {name=l37 lab=CLKB}
 C {lab_pin.sym} 780 150 0 0 {name=l38 lab=CKD2}
 C {lab_pin.sym} 820 180 0 1 {name=l39 lab=VSS}

@@ -32,13 +32,13 @@ proc contact_x {name row index} {
 # Clock buffer and first delay stage
 set x 0.12
 set x [group clock $x {{contact CKN} {gate CLK 0.42} {contact VSS} {gate CKN 0.37} {contact CKP}
-    {gate CKN 0.37} {contact VSS} {gate CKP 0.42 0.30} {contact CKD1}} 0 \
+    {gate CKN 0.37} {contact VSS} {gate CKP 0.32 0.35} {contact CKD1}} 0 \
     {{contact CKN} {gate CLK 0.64} {contact VDD} {gate CKN 0.52} {contact CKP}
-    {gate CKN 0.52} {contact VDD} {gate CKP 0.42 0.30} {contact CKD1}}]
+    {gate CKN 0.52} {contact VDD} {gate CKP 0.38 0.35} {contact CKD1}}]
 
 # Second and third delay stages
-set x [group delay $x {{contact CKD2} {gate CKD1 0.42 0.30} {contact VSS} {gate CKD2 0.42 0.30} {contact CLKB}} 0 \
-    {{contact CKD2} {gate CKD1 0.42 0.30} {contact VDD} {gate CKD2 0.42 0.30} {contact CLKB}}]
+set x [group delay $x {{contact CKD2} {gate CKD1 0.32 0.35} {contact VSS} {gate CKD2 0.32 0.35} {contact CLKB}} 0 \
+    {{contact CKD2} {gate CKD1 0.38 0.35} {contact VDD} {gate CKD2 0.38 0.35} {contact CLKB}}]
 
 # Select inverter
 set x [group select $x {{contact SB} {gate S 0.42} {contact VSS}} 0 \
@@ -187,8 +187,9 @@ p_strap $x_ckp 1.955
 regcells::via $x_ckp 2.465 v v
 regcells::wire metal2 $x_ckp 0.915 $x_ckp $tracks(6)
 regcells::via2 $x_ckp $tracks(6)
-gate_pad high 2.09
-regcells::rect metal1 $x_ckp 1.98 2.09 2.14
+set x_ckp_pad [expr {[contact_x clock n 4] - 0.39}]
+gate_pad high $x_ckp_pad
+regcells::rect metal1 $x_ckp 1.98 $x_ckp_pad 2.14
 
 # Delay chain
 set x_ckd1 [contact_x clock n 4]
@@ -203,8 +204,9 @@ n_via $x_ckd2
 p_strap $x_ckd2 1.955
 regcells::via $x_ckd2 2.465 v v
 regcells::wire metal2 $x_ckd2 0.915 $x_ckd2 2.465
-gate_pad high 3.96
-regcells::rect metal1 $x_ckd2 1.98 3.96 2.14
+set x_ckd2_pad [expr {[contact_x delay n 2] - 0.39}]
+gate_pad high $x_ckd2_pad
+regcells::rect metal1 $x_ckd2 1.98 $x_ckd2_pad 2.14
 
 set x_clkb [contact_x delay n 2]
 link $x_clkb
@@ -221,10 +223,12 @@ p_via $x_sb
 regcells::wire metal2 $x_sb 0.915 $x_sb 2.465
 regcells::rect metal1 [expr {$x_sb - 0.105}] 1.06 [expr {$x_sb + 0.105}] 1.45
 regcells::via $x_sb 1.345 h v
-gate_pad high 5.27
-regcells::pin S input 5.14 1.785 6.075 2.14
-regcells::via 6.0 1.96 v v
-stack 6.0 1.96 $tracks(5)
+set x_s [gate_x select n 0]
+set x_s_via [expr {$x_s + 0.885}]
+gate_pad high [expr {$x_s + 0.155}]
+regcells::pin S input [expr {$x_s + 0.025}] 1.785 [expr {$x_s + 0.96}] 2.14
+regcells::via $x_s_via 1.96 v v
+stack $x_s_via 1.96 $tracks(5)
 
 # Evaluation stack
 foreach index {0 1 2 3 4} { n_stem front $index }
@@ -233,33 +237,33 @@ regcells::rect metal1 $x_sb 1.24 [gate_x front n 0] 1.40
 
 set x_d0 [gate_x front n 1]
 gate_pad low $x_d0
-regcells::rect metal1 6.375 0.90 6.725 1.06
-regcells::rect metal1 6.565 1.06 6.725 1.24
+regcells::rect metal1 6.375 0.90 [expr {$x_d0 + 0.08}] 1.06
+regcells::rect metal1 [expr {$x_d0 - 0.08}] 1.06 [expr {$x_d0 + 0.08}] 1.24
 regcells::pin D0 input 6.375 0.525 6.585 1.06
 
 set x_d1 [gate_x front n 2]
 gate_pad low $x_d1
-regcells::rect metal1 7.125 0.90 7.545 1.06
-regcells::rect metal1 7.125 1.06 7.285 1.24
+regcells::rect metal1 [expr {$x_d1 - 0.08}] 0.90 7.545 1.06
+regcells::rect metal1 [expr {$x_d1 - 0.08}] 1.06 [expr {$x_d1 + 0.08}] 1.24
 regcells::pin D1 input 7.335 0.525 7.545 1.06
 
 set x_s2 [gate_x front n 3]
 gate_pad low $x_s2
 low_via $x_s2
 stack $x_s2 1.345 $tracks(5)
-track $tracks(5) 6.0 $x_s2
+track $tracks(5) $x_s_via $x_s2
 
 foreach index {0 2} {
     set x [contact_x front n $index]
     regcells::rect metal1 [expr {$x - 0.105}] 0.40 [expr {$x + 0.105}] 0.83
     regcells::via $x 0.545 v v
-    regcells::rect metal2 [expr {$x - 0.175}] 0.255 [expr {$x + 0.175}] 0.69
+    regcells::rect metal2 [expr {$x - 0.275}] 0.255 [expr {$x + 0.075}] 0.69
     regcells::via2 $x $tracks(1)
 }
 track $tracks(1) [contact_x front n 0] [contact_x front n 2]
 
-set x_clkb_pad 8.35
-regcells::rect poly [lindex [gate_info front n 4] 1] 1.17 8.45 1.47
+set x_clkb_pad [expr {[gate_x front n 4] + 0.175}]
+regcells::rect poly [lindex [gate_info front n 4] 1] 1.17 [expr {$x_clkb_pad + 0.10}] 1.47
 gate_pad low $x_clkb_pad
 low_via $x_clkb_pad
 stack $x_clkb_pad 1.345 $tracks(3)
@@ -269,13 +273,14 @@ track $tracks(3) $x_clkb $x_clkb_pad
 shared_stem front 5 0
 shared_stem front 6 1
 shared_stem front 7 2
-set x_ckp_pad 9.03
+set x_ckp_pad [expr {[gate_x front n 5] - 0.135}]
+set x_ckp_via [expr {$x_ckp_pad - 0.03}]
 gate_pad low $x_ckp_pad
-low_via 9.0
-regcells::wire metal2 9.0 $tracks(1) 9.0 $tracks(6)
-regcells::via2 9.0 $tracks(1)
-regcells::via2 9.0 $tracks(6)
-track $tracks(6) $x_ckp 9.0
+low_via $x_ckp_via
+regcells::wire metal2 $x_ckp_via $tracks(1) $x_ckp_via $tracks(6)
+regcells::via2 $x_ckp_via $tracks(1)
+regcells::via2 $x_ckp_via $tracks(6)
+track $tracks(6) $x_ckp $x_ckp_via
 
 set x_x1 [contact_x front n 3]
 n_via $x_x1
@@ -286,20 +291,22 @@ regcells::via $x_x1 2.40 h v
 regcells::wire metal2 $x_x1 0.915 $x_x1 2.40
 regcells::via2 $x_x1 $tracks(2)
 
-set x_x1b_pad 9.83
+set x_x1b_pad [expr {[contact_x front n 3] + 0.41}]
 gate_pad low $x_x1b_pad
 low_via $x_x1b_pad
 stack $x_x1b_pad 1.345 $tracks(3)
 
 set x_rst_pad [gate_x front n 7]
+set x_rst_via [expr {$x_rst_pad + 0.375}]
 gate_pad low $x_rst_pad
-regcells::pin RESET_B input [expr {$x_rst_pad - 0.13}] 1.24 10.875 1.575
-regcells::via 10.73 1.345 h v
-stack 10.73 1.345 $tracks(4)
+regcells::pin RESET_B input [expr {$x_rst_pad - 0.13}] 1.24 10.905 1.70
+regcells::rect metal1 10.695 0.945 10.905 1.24
+regcells::via $x_rst_via 1.55 v v
+stack $x_rst_via 1.55 $tracks(4) track
 
 # X1B inverter
 shared_stem x1b 0
-set x_x1_pad 11.21
+set x_x1_pad [expr {[gate_x x1b n 0] - 0.165}]
 gate_pad low $x_x1_pad
 low_via $x_x1_pad 0.10 0.28
 stack $x_x1_pad 1.345 $tracks(2)
@@ -323,16 +330,16 @@ regcells::via2 $x_x2 $tracks(5)
 p_via [contact_x x2 p 2]
 stack [contact_x x2 p 2] 2.465 $tracks(5)
 
-set x_ckp2_pad 12.55
+set x_ckp2_pad [expr {[gate_x x2 n 0] + 0.155}]
 gate_pad low $x_ckp2_pad
 low_via $x_ckp2_pad
 regcells::wire metal2 $x_ckp2_pad $tracks(1) $x_ckp2_pad 1.345
 regcells::via2 $x_ckp2_pad $tracks(1)
-track $tracks(1) 9.0 $x_ckp2_pad
+track $tracks(1) $x_ckp_via $x_ckp2_pad
 
 set x_keeper_pad [gate_x x2 p 0]
 gate_pad high $x_keeper_pad
-regcells::rect metal1 12.30 1.98 12.86 2.14
+regcells::rect metal1 [expr {$x_keeper_pad - 0.28}] 1.98 [expr {$x_keeper_pad + 0.28}] 2.14
 regcells::via $x_keeper_pad 2.035 h v
 stack $x_keeper_pad 2.035 $tracks(7)
 
@@ -368,7 +375,7 @@ set x_rst_pad2 [contact_x output n 1]
 gate_pad low $x_rst_pad2
 low_via $x_rst_pad2
 stack $x_rst_pad2 1.345 $tracks(4)
-track $tracks(4) 10.73 $x_rst_pad2
+track $tracks(4) $x_rst_via $x_rst_pad2
 
 set x_qb_n0 [contact_x output n 0]
 set x_qb_n1 [contact_x output n 2]
@@ -385,7 +392,7 @@ regcells::wire metal2 $x_qb_n1 0.915 $x_qb_n1 2.40
 regcells::via [contact_x output p 2] 2.40 h v
 stack [contact_x output p 2] 2.40 $tracks(7)
 
-set x_qi_pad 15.84
+set x_qi_pad [expr {[contact_x output n 2] - 0.41}]
 gate_pad low $x_qi_pad
 low_via $x_qi_pad
 stack $x_qi_pad 1.345 $tracks(1)
