@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := regcells_inv_1 regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
+CELLS := regcells_mxdfr_1 regcells_inv_1 regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CONFIG := signoff/regcells.toml
 

@@ -1,7 +1,7 @@
 # Cell descriptions
 
 namespace eval cell {
-    variable kinds {combinational tap filler}
+    variable kinds {combinational sequential tap filler}
     variable physical {tap filler}
 }
 
@@ -15,9 +15,9 @@ proc cell::load {folder name} {
     set script [read $fh]
     close $fh
 
-    variable current [dict create name $name path $path kind "" area "" size {} footprint "" pins {} arcs {}]
+    variable current [dict create name $name path $path kind "" area "" size {} footprint "" pins {} arcs {} ff {}]
     set child [interp create -safe]
-    foreach command {kind area size footprint pin arc} {
+    foreach command {kind area size footprint pin ff arc} {
         interp alias $child $command {} cell::Command$command
     }
     set failed [catch {$child eval $script} message]
@@ -87,12 +87,52 @@ proc cell::Commandpin {name direction args} {
                 }
                 dict set pin max_capacitance $value
             }
+            -max_transition {
+                if {$direction ne "input"} {
+                    error "pin $name: -max_transition is for inputs"
+                }
+                if {[catch {library::axis $value} message]} {
+                    error "pin $name: $message"
+                }
+                dict set pin max_transition $value
+            }
             default {
                 error "pin $name: unknown option \"$option\""
             }
         }
     }
     dict set current pins $name $pin
+}
+
+# The storage of a flip-flop, as in Liberty's ff group
+proc cell::Commandff {state inverted args} {
+    variable current
+    if {[dict size [dict get $current ff]]} {
+        error "ff is given twice"
+    }
+    foreach name [list $state $inverted] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "ff: \"$name\" is no name"
+        }
+    }
+    set group [dict create state $state inverted $inverted]
+    foreach {option value} $args {
+        switch -- $option {
+            -next_state - -clocked_on - -clear {
+                function::compile $value
+                dict set group [string range $option 1 end] $value
+            }
+            default {
+                error "ff: unknown option \"$option\""
+            }
+        }
+    }
+    foreach key {next_state clocked_on} {
+        if {![dict exists $group $key]} {
+            error "ff: -$key is missing"
+        }
+    }
+    dict set current ff $group
 }
 
 proc cell::Commandarc {kind args} {
@@ -137,13 +177,25 @@ proc cell::Check {description} {
     if {![llength $inputs] || ![llength $outputs]} {
         error "a $kind cell needs an input and an output"
     }
+
+    # Outputs of a flip-flop read its state, those of other cells their inputs
+    set readable $inputs
+    if {$kind eq "sequential"} {
+        if {![dict size $ff]} {
+            error "a sequential cell needs an ff"
+        }
+        flop::check $description
+        set readable [list [dict get $ff state] [dict get $ff inverted]]
+    } elseif {[dict size $ff]} {
+        error "a $kind cell has no ff"
+    }
     foreach output $outputs {
         if {![dict exists $pins $output function]} {
             error "output $output has no function"
         }
         foreach name [function::names [dict get $pins $output function]] {
-            if {$name ni $inputs} {
-                error "the function of $output reads $name, which is no input"
+            if {$name ni $readable} {
+                error "the function of $output reads $name, which is [expr {$kind eq "sequential" ? "no state of the ff" : "no input"}]"
             }
         }
     }
@@ -207,4 +259,47 @@ proc cell::netlist {description folder} {
         error "$path: .subckt $name has ports \"$ports\", the description gives \"$expected\""
     }
     return $path
+}
+
+# Nets inside the cell's subckt, from the node fields of its device lines.
+# Only the devices of a cell netlist are known: MOS, subckt instances and
+# two-terminal R, C, L and D.
+proc cell::nets {description path} {
+    set name [dict get $description name]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set text [regsub -all {\n\+} $text " "]
+    set ports [lmap port [list {*}[ports $description] 0] {string tolower $port}]
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {[;$].*} $line ""]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $name]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $first eq "" || [string match {[*.]*} $first]} {
+            continue
+        }
+        set fields [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        switch -- [string index $first 0] {
+            m {set nodes [lrange $fields 0 3]}
+            x {set nodes [lrange $fields 0 end-1]}
+            r - c - l - d {set nodes [lrange $fields 0 1]}
+            default {error "$path: cannot read the nodes of \"[string trim $line]\""}
+        }
+        foreach node $nodes {
+            set node [string tolower $node]
+            if {$node ni $found && $node ni $ports} {
+                lappend found $node
+            }
+        }
+    }
+    return $found
 }

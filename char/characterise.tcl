@@ -2,7 +2,7 @@
 # Liberty characterisation
 
 set here [file dirname [file normalize [info script]]]
-foreach part {function corners cell deck results pool liberty limits tables library arcs leakage} {
+foreach part {function corners cell flop deck results pool liberty limits tables library arcs leakage} {
     source [file join $here $part.tcl]
 }
 
@@ -84,6 +84,19 @@ proc log_lines {corner descriptions results notes} {
     return $lines
 }
 
+# Mark a job, and every job that follows from it in a search, as the cell's
+proc own {name job} {
+    dict set job cell $name
+    if {[dict exists $job next]} {
+        dict set job next [list follow $name [dict get $job next]]
+    }
+    return $job
+}
+
+proc follow {name command job values} {
+    return [lmap next [{*}$command $job $values] {own $name $next}]
+}
+
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set temporary $path.part
@@ -120,11 +133,11 @@ proc main {argv} {
         foreach arc [dict get $description arcs] {
             arcs::require [dict get $arc kind]
             foreach job [arcs::[dict get $arc kind]::jobs $context $arc] {
-                lappend jobs [dict set job cell $name]
+                lappend jobs [own $name $job]
             }
         }
         foreach job [leakage::jobs $context] {
-            lappend jobs [dict set job cell $name]
+            lappend jobs [own $name $job]
         }
     }
 

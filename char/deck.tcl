@@ -32,6 +32,27 @@ proc deck::ramp {pin start duration from to} {
     return "v$node $node 0 pwl(0 [number $from] [number $start] [number $from] [number $end] [number $to])"
 }
 
+# A source that starts at one level and then follows ramps, each {start duration volts}
+proc deck::waveform {pin initial ramps} {
+    set node [node $pin]
+    if {![llength $ramps]} {
+        return [level $pin $initial]
+    }
+    set points [list 0 [number $initial]]
+    set level $initial
+    set free 0
+    foreach ramp [lsort -real -index 0 $ramps] {
+        lassign $ramp start duration volts
+        if {$start <= $free} {
+            error "$pin: a ramp at [number $start] s starts before the one before it ends"
+        }
+        lappend points [number $start] [number $level] [number [expr {$start + $duration}]] [number $volts]
+        set level $volts
+        set free [expr {$start + $duration}]
+    }
+    return "v$node $node 0 pwl([join $points])"
+}
+
 proc deck::level {pin volts} {
     set node [node $pin]
     return "v$node $node 0 dc [number $volts]"
@@ -39,7 +60,8 @@ proc deck::level {pin volts} {
 
 # Assemble a deck from its parts
 # The spec holds title, corner, netlist, cell, sources, loads, control and,
-# optionally, options (which replace the default transient options).
+# optionally, extra lines and options (which replace the default transient
+# options).
 proc deck::text {spec} {
     variable options
     set corner [dict get $spec corner]
@@ -55,6 +77,9 @@ proc deck::text {spec} {
     lappend lines "xdut [join $nodes] $name"
     lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
     lappend lines {*}[dict get $spec sources] {*}[dict get $spec loads]
+    if {[dict exists $spec extra]} {
+        lappend lines {*}[dict get $spec extra]
+    }
     if {[dict exists $spec options]} {
         lappend lines ".option [dict get $spec options]"
     } else {

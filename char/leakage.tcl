@@ -2,10 +2,15 @@
 
 namespace eval leakage {
     variable options "gmin=1e-15 abstol=1e-15"
+    # Time (s) from the last edge of a flip-flop's state transient to its end
+    variable quiet 3e-9
 }
 
 proc leakage::jobs {context} {
     variable options
+    if {[dict get $context cell kind] eq "sequential"} {
+        return [stored_jobs $context]
+    }
     set description [dict get $context cell]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
@@ -43,6 +48,9 @@ proc leakage::jobs {context} {
 }
 
 proc leakage::collect {context results} {
+    if {[dict get $context cell kind] eq "sequential"} {
+        return [stored_collect $context $results]
+    }
     set description [dict get $context cell]
     set name [dict get $description name]
     set vdd [dict get $context corner vdd]
@@ -66,7 +74,11 @@ proc leakage::collect {context results} {
         incr index
     }
 
-    # Report the mean and every state
+    return [report $watts]
+}
+
+# The mean and every state, from a dict of condition and power (pW)
+proc leakage::report {watts} {
     set contributions [list [list cell [list attr cell_leakage_power [liberty::number [tables::average [dict values $watts]]]]]]
     dict for {when power} $watts {
         lappend contributions [list cell [list group leakage_power {} [list \
@@ -75,4 +87,126 @@ proc leakage::collect {context results} {
     set worst [tables::worst $watts]
     lappend contributions [list note "worst leakage state $worst, [liberty::number [dict get $watts $worst]] pW"]
     return $contributions
+}
+
+# Input states with each stored level that the clear allows
+proc leakage::stored_states {description} {
+    lassign [flop::clear $description] clear active
+    set found {}
+    foreach state [function::states [cell::inputs $description]] {
+        foreach stored {0 1} {
+            if {[dict get $state $clear] == $active && [flop::moves $description $stored]} {
+                continue
+            }
+            lappend found [list $state $stored]
+        }
+    }
+    return $found
+}
+
+proc leakage::when {description state stored} {
+    set levels $state
+    foreach pin [cell::outputs $description] {
+        dict set levels $pin [flop::output $description $pin $stored]
+    }
+    return [function::condition $levels]
+}
+
+# Each state takes two runs. A transient stores the level and then sets the
+# inputs, and an operating point starts from its final node voltages. The
+# transient alone reads far too high, because nodes left floating by the last
+# edges, below ground among them, recover only through leakage.
+proc leakage::stored_jobs {context} {
+    variable quiet
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set clock [flop::clock $description]
+    lassign [flop::clear $description] clear active
+    set nodes [list {*}[lmap net [cell::nets $description [dict get $context netlist]] {string cat xdut. $net}] \
+        {*}[lmap pin [cell::outputs $description] {deck::node $pin}]]
+    set measures [lmap node $nodes {string cat n [lsearch -exact $nodes $node]}]
+
+    set jobs {}
+    set index 0
+    foreach item [stored_states $description] {
+        lassign $item state stored
+        set data [lindex [flop::states $description $stored] 0]
+        set prepared [flop::prepare $description $data 0 [dict get $state $clock]]
+        set ready [dict get $prepared ready]
+        set settled [dict merge [dict get $prepared levels] [list $clock [dict get $state $clock] $clear [expr {!$active}]]]
+        set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $settled $state $ready]]
+        set stop [expr {$ready + $quiet}]
+        set end [deck::number [expr {$stop - 1e-12}]]
+
+        set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]" \
+            "echo point 0"]
+        foreach node $nodes measure $measures {
+            lappend control "meas tran $measure find v($node) at=$end"
+        }
+        set when [when $description $state $stored]
+        set spec [dict create title "state for leakage when $when" corner $corner netlist [dict get $context netlist] \
+            cell $description sources [flop::sources $description $vdd [dict get $prepared levels] $ramps] \
+            loads {} control $control]
+        lappend jobs [dict create id "[dict get $context prefix].leakage.$index.state" label "$name state $when" \
+            deck [deck::text $spec] points {0} measures $measures transients 1 \
+            next [list leakage::stored_point $context $index $state $stored $nodes]]
+        incr index
+    }
+    return $jobs
+}
+
+# The operating point of one state, from the node voltages of its transient
+proc leakage::stored_point {context index state stored nodes job values} {
+    variable options
+    set description [dict get $context cell]
+    set vdd [dict get $context corner vdd]
+    set guesses [lmap node $nodes measure [dict get $job measures] {
+        string cat "v($node)=" [deck::number [dict get $values 0 $measure]]
+    }]
+    set sources [lmap {pin level} $state {deck::level $pin [expr {$level * $vdd}]}]
+    lappend sources ".nodeset [join $guesses]"
+
+    set terms [list "$vdd*i(vvdd)"]
+    dict for {pin level} $state {
+        lappend terms "[expr {$level * $vdd}]*i(v[deck::node $pin])"
+    }
+    set control [list op "echo point 0" "let leakage = -([join $terms { + }])"]
+    set printed leakage
+    foreach pin [cell::outputs $description] {
+        set node [deck::node $pin]
+        lappend control "let out_$node = v($node)"
+        lappend printed out_$node
+    }
+    lappend control "print [join $printed]"
+    set when [when $description $state $stored]
+    set spec [dict create title "leakage when $when" corner [dict get $context corner] \
+        netlist [dict get $context netlist] cell $description sources $sources loads {} \
+        control $control options $options]
+    return [list [dict create id "[dict get $context prefix].leakage.$index" \
+        label "[dict get $description name] leakage $when" deck [deck::text $spec] \
+        points {0} measures $printed transients 0]]
+}
+
+proc leakage::stored_collect {context results} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set vdd [dict get $context corner vdd]
+    set watts [dict create]
+    set index 0
+    foreach item [stored_states $description] {
+        lassign $item state stored
+        set values [dict get $results "[dict get $context prefix].leakage.$index" values 0]
+        set when [when $description $state $stored]
+        foreach pin [cell::outputs $description] {
+            set rail [expr {[flop::output $description $pin $stored] * $vdd}]
+            limits::static "$name $pin when $when" [dict get $values out_[deck::node $pin]] $rail $vdd
+        }
+        set power [expr {[dict get $values leakage] * 1e12}]
+        limits::positive "$name leakage when $when" [list [list $power]]
+        dict set watts $when $power
+        incr index
+    }
+    return [report $watts]
 }

@@ -6,10 +6,40 @@ namespace eval library {
     variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
     variable delay_template TIMING_DELAY_7x7ds1
     variable power_template POWER_7x7ds1
+    variable passive_template POWER_7ds1
     # Thresholds as shares of VDD
     variable middle 0.5
     variable lower 0.2
     variable upper 0.8
+}
+
+# The slew index of a pin, which ends at its max_transition.
+# A max_transition off the index is refused, because its tables would then
+# have to be extrapolated up to it.
+proc library::axis {max_transition} {
+    variable slews
+    if {![string is double -strict $max_transition] || $max_transition <= 0} {
+        error "max_transition \"$max_transition\" is no positive number"
+    }
+    set axis {}
+    foreach slew $slews {
+        if {$slew <= $max_transition * (1 + 1e-6)} {
+            lappend axis $slew
+        }
+    }
+    if {![llength $axis] || abs([lindex $axis end] - $max_transition) > 1e-6 * $max_transition} {
+        error "max_transition $max_transition is not on the slew index ([join $slews {, }])"
+    }
+    return $axis
+}
+
+# The slew index of an input pin
+proc library::pin_axis {description pin} {
+    variable slews
+    if {[dict exists $description pins $pin max_transition]} {
+        return [axis [dict get $description pins $pin max_transition]]
+    }
+    return $slews
 }
 
 proc library::name {corner} {
@@ -21,6 +51,7 @@ proc library::header {corner} {
     variable loads
     variable delay_template
     variable power_template
+    variable passive_template
     variable middle
     variable lower
     variable upper
@@ -64,6 +95,8 @@ proc library::header {corner} {
         {attr variable_1 input_net_transition} {attr variable_2 total_output_net_capacitance} {*}$index]]
     lappend nodes [list group power_lut_template [list $power_template] [list \
         {attr variable_1 input_transition_time} {attr variable_2 total_output_net_capacitance} {*}$index]]
+    lappend nodes [list group power_lut_template [list $passive_template] [list \
+        {attr variable_1 input_transition_time} [lindex $index 0]]]
     return $nodes
 }
 
@@ -81,7 +114,6 @@ proc library::physical {description} {
 
 # A cell with pins, from the contributions of its arcs and leakage
 proc library::logic {description contributions} {
-    variable slews
     set pins [dict get $description pins]
     set cellnodes {}
     set pinnodes [dict create]
@@ -107,17 +139,36 @@ proc library::logic {description contributions} {
     if {[dict get $description footprint] ne ""} {
         lappend body [list string cell_footprint [dict get $description footprint]]
     }
+    set ff {}
+    if {[dict exists $description ff]} {
+        set ff [dict get $description ff]
+    }
+    set clock ""
+    if {[dict size $ff]} {
+        set clock [dict get $ff clocked_on]
+        set items {}
+        foreach key {next_state clocked_on clear} {
+            if {[dict exists $ff $key]} {
+                lappend items [list string $key [dict get $ff $key]]
+            }
+        }
+        lappend body [list group ff [list [dict get $ff state] [dict get $ff inverted]] $items]
+    }
     lappend body {*}$cellnodes
     dict for {name pin} $pins {
         set direction [dict get $pin direction]
-        set items [list [list string direction $direction]]
+        set items {}
+        if {$name eq $clock} {
+            lappend items {attr clock true}
+        }
+        lappend items [list string direction $direction]
         if {$direction eq "output"} {
             lappend items [list string function [dict get $pin function]]
             if {[dict exists $pin max_capacitance]} {
                 lappend items [list attr max_capacitance [dict get $pin max_capacitance]]
             }
         } else {
-            lappend items [list attr max_transition [lindex $slews end]]
+            lappend items [list attr max_transition [lindex [pin_axis $description $name] end]]
             foreach edge {rise fall} {
                 if {![dict exists $capacitance $name $edge]} {
                     error "[dict get $description name]: input $name has no measured ${edge}_capacitance"

@@ -27,15 +27,17 @@ Findings of the first review
      - An internal two-inverter clock buffer (CKP) drives precharge, evaluation and the
        delay chain. CLK gets a ``max_transition`` of at least 0.5 ns, and its slew axis
        stops there.
-     - spec row ``late_capture`` at every CLK slew up to ``max_transition``, three
-       corners. Pending until the flip-flop exists.
+     - spec row ``late_capture``, at every CLK slew of the kit's index up to the
+       CLK ``max_transition`` of 0.6408 ns. The ``make test`` sign-off run
+       measured 101 ps (tt), 138 ps (ss) and 60 ps (ff).
    * - 2
      - A 50%-to-50% window rule passes a flip-flop that does not capture, because X1
        bottoms out at 0.416 V and the hold loop restores it.
      - medium
      - The window is judged by capture: the latest data arrival after the CLK edge that
        is still captured, at least 30 ps.
-     - spec row ``late_capture``. Pending until the ``window`` bench exists.
+     - spec row ``late_capture``. The ``window`` bench judges Q after the edge, not
+       a window width. Figures as in finding 1.
    * - 3
      - The first release could not build the routed block, because its decoders and
        clock tree need ``nand2_1``, ``nor2_1`` and ``buf_2``.
@@ -73,15 +75,20 @@ Findings of the first review
        could go uncaught.
      - medium
      - The ``x2_hold`` bench sinks 1 nA from X2 during a 10 us stop.
-     - spec rows ``x2_retention`` and ``x2_retention_q`` and the fault
-       ``mxdfr_no_keeper``. Pending until the flip-flop exists.
+     - spec rows ``x2_retention`` and ``x2_retention_q``, and the fault
+       ``mxdfr_no_keeper``. The sign-off run measured the lowest X2 at 99.999%
+       (tt), 99.998% (ss) and 99.999% (ff) of VDD with no Q error, and the
+       fault failed ``x2_retention``. ``tests/bench_x2_cross_test.tcl``
+       compares the droop and the fall time without a keeper with C dV / I.
    * - 8
      - With Q inside the QB hold loop, the minimum CLK and RESET_B pulse widths grow
        with the Q load.
      - medium
      - Q has its own inverter outside the loop, and pulse widths are characterised at
        the heaviest load.
-     - sign-off check ``arcs``. Pending until the sequential characterisation exists.
+     - sign-off check ``arcs``. Q has its own driver outside the loop in the
+       drawn cell. The pulse widths are pending until the sequential
+       constraints are characterised.
    * - 9
      - The area bar left no room, and the 28-site trigger for a template review could
        never be reached.
@@ -89,20 +96,22 @@ Findings of the first review
      - The NMOS row of the flip-flop is drawn first, and more than 35 sites triggers a
        template review. The locked bar is 63.7 um2, and the density goal moves to
        ``regcells_mxdfr_4``.
-     - the locked goal on ``regcells_mxdfr_1.area_um2`` and the note in the template
-       page. Pending until the flip-flop is drawn.
+     - the locked goal on ``regcells_mxdfr_1.area_um2``. The NMOS row alone,
+       drawn with its final devices in single fingers, measured 15.45 um (33
+       sites). The drawn cell is 39 sites, 62.90 um2, against the bar of
+       63.7 um2.
    * - 10
      - Zero errors over 30 mismatch samples does not bound the failure rate.
      - low
      - A continuous margin for each sample, bounded at mean less three sigma.
-     - spec row ``late_capture_mismatch``. Pending until the ``window_mc`` bench
-       exists.
+     - spec row ``late_capture_mismatch``. The sign-off run measured a mean less
+       three sigma of 78.8 ps over 30 samples at tt.
 
 Cases of the second reading
 ---------------------------
 
-None of these cases has been simulated yet, because the cells they concern are not
-built. Each rule below is part of the cell's description and is built with it.
+Case 1 was simulated on the extracted flip-flop. Cases 2 and 3 concern parts that
+are not built yet, and each rule below is part of that part's description.
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +125,12 @@ built. Each rule below is part of the cell's description and is built with it.
      - In a storage bit, D0 is tied to Q. On a capture of a one after a one, X2 dips
        before X1 falls, QB rises and Q dips, which weakens the stack that discharges
        X1. No specification row gates this dip.
-     - A ``capture`` row of the project's configuration: the lowest Q for a one after
-       a one, with D0 driven by Q and data at the setup limit, at least 90% of VDD at
-       every corner and under mismatch.
-     - not built yet, ``plan:case:1``
+     - Rows ``capture_hold`` and ``capture_hold_mismatch`` of the project's
+       configuration: the lowest Q of a stored one over five edges with D0
+       tied to Q, at least 90% of VDD at every corner and in each of 30
+       mismatch samples.
+     - fixed. ``signoff sim signoff/regcells.toml capture`` gave 99.3% (tt),
+       99.5% (ss) and 93.6% (ff), and at least 95.5% over the samples at tt.
    * - 2
      - With CLK high after a captured one, a short RESET_B pulse can flip QB but not
        X1, and the X1 hold loop then restores Q to one. A width measured with CLK low
@@ -127,7 +138,8 @@ built. Each rule below is part of the cell's description and is built with it.
      - The RESET_B pulse width is measured with CLK low and with CLK high after a
        captured one, Q must stay zero after release, and Liberty takes the greater
        width.
-     - not built yet, ``plan:case:2``
+     - not built yet, ``plan:case:2``. The RESET_B-to-Q delay is already
+       characterised with CLK low and with CLK high, and takes the slower.
    * - 3
      - The busy bit planned for ``regcells_anddfr_1`` takes Q & !clear, so after
        reset it stays zero for ever and synthesis may remove it.

@@ -45,18 +45,32 @@ both orientations.
    * - pSD around a PMOS gate
      - 0.30, added by Magic
    * - NMOS Activ
-     - y = 0.34 to 1.25
+     - y = 0.36 to 1.25
    * - PMOS Activ
      - y = 1.87 to 3.06
-   * - Gate contacts
+   * - Gate contacts, simple cells
      - one row between the NMOS and PMOS Activ, on the track at y = 1.47
+   * - Gate contacts, dense cells
+     - two rows, centred on y = 1.32 and y = 2.06, with NMOS Activ at or below
+       1.10 and PMOS Activ at or above 2.28
+   * - Diffusion contacts in device rows
+     - NMOS y = 0.45 to 0.61, PMOS y = 2.75 to 2.91
+   * - Inner Metal2 and Metal3
+     - Metal3 lines at y = 0.40 + 0.41 k, k = 0 to 6, in dense cells only
    * - Edge keep-out
      - Activ 0.105, GatPoly 0.09 and signal Metal1 0.09 from every cell edge
 
-The NMOS limit of 0.34 keeps every NMOS gate 0.30 from the pSD of a substrate tie in
-the next row (pSD.j). The PMOS limit of 3.06 keeps the pSD that Magic draws 0.30
-around each PMOS gate inside the cell. Where it crossed the VDD edge, it left a thin
-pSD sliver beside a tap in the next row (pSD.a, pSD.b).
+The NMOS diffusion contacts sit 0.45 above the VSS rail's centre, so that their
+Metal1 clears the rail by 0.18 (M1.b). The PMOS limit of 3.06 keeps the pSD that
+Magic draws 0.30 around each PMOS gate inside the cell. Where it crossed the VDD
+edge, it left a thin pSD sliver beside a tap in the next row (pSD.a, pSD.b).
+
+A dense cell has more gates than one row of gate contacts can hold at 0.48 um.
+The NMOS gates then take the lower row, the PMOS gates the upper row, and a
+column whose NMOS and PMOS gates share a net may take either. Two gates of one
+column with different nets are cut apart between the rows. The flip-flop is
+wired on Metal1 and Metal2 inside its device groups and on Metal3 between them.
+Its LEF shows all of that metal, so the router keeps off it.
 
 The pSD band is drawn as the cell property ``MASKHINTS_PSD``, because Magic derives
 pSD cell by cell from the P+ diffusion and would leave gaps between abutting cells.
@@ -66,7 +80,8 @@ Taps and end caps
 
 ``regcells_tap_1`` is 0.96 wide. It carries a substrate tie under the VSS rail and an
 N-well tie at the foot of the N-well, strapped up to VDD on Metal1. The substrate tie
-has its own pSD, from the VSS edge to 0.07 past its Activ. The band pSD of the tap
+has its own pSD, 0.07 past its Activ, which starts 0.155 above the VSS edge. The
+ties of two rows are then 0.31 apart (pSD.b), whatever the offset of the two taps. The band pSD of the tap
 opens around the N-well tie, so no pSD lies over it and no narrow pSD is left at the
 VDD edge, whichever cell lies in the next row.
 

@@ -104,7 +104,7 @@ proc characterise {env args} {
 
 file delete -force $harness::scratch
 file mkdir $harness::scratch
-foreach file [lsort [glob -directory tests char_*.tcl]] {
+foreach file [lsort [concat [glob -directory tests char_*.tcl] [glob -directory tests bench_*_test.tcl]]] {
     puts "== [file tail $file]"
     source $file
 }

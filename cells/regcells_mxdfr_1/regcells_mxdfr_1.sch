@@ -116,7 +116,7 @@ C {lab_pin.sym} 1420 570 0 1 {name=l73 lab=E4}
 C {lab_pin.sym} 1380 600 0 0 {name=l74 lab=D0}
 C {lab_pin.sym} 1420 630 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1420 600 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MP8 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -150 0 0 {name=MP8 l=0.13u w=0.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -120 0 1 {name=l77 lab=X1B}
 C {lab_pin.sym} 1580 -150 0 0 {name=l78 lab=X1}
 C {lab_pin.sym} 1620 -180 0 1 {name=l79 lab=VDD}

@@ -52,7 +52,7 @@ set x [group front $x {{contact E2} {gate SB 0.74} {gap 0.38} {gate D0 0.74} {co
 
 # X1B inverter
 set x [group x1b $x {{contact VSS} {gate X1 0.42} {contact X1B}} 0 \
-    {{contact VDD} {gate X1 0.64} {contact X1B}}]
+    {{contact VDD} {gate X1 0.78} {contact X1B}}]
 
 # X2 stage and keeper
 set x [group x2 $x {{contact X2} {gate CKP 0.74} {gap 0.75} {gate X1 0.74} {contact VSS}} 0 \

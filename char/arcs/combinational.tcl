@@ -128,7 +128,7 @@ proc arcs::combinational::jobs {context arc} {
 
         # Write a deck for each slew
         set index 0
-        foreach slew $library::slews {
+        foreach slew [library::pin_axis $description $from] {
             set window [window $slew]
             set step [dict get $window step]
             set levels [expr {$input eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
@@ -177,6 +177,7 @@ proc arcs::combinational::collect {context arc results} {
     set from [dict get $arc from]
     set to [dict get $arc to]
     set loads $library::loads
+    set slews [library::pin_axis $description $from]
     set points [lmap load $loads {deck::number [expr {$load * 1e-12}]}]
 
     # Gather the rows of each case
@@ -188,7 +189,7 @@ proc arcs::combinational::collect {context arc results} {
         set job [dict get $results $id job]
         set case [dict get $job case]
         set values [dict get $results $id values]
-        set slew [lindex $library::slews [dict get $job slew]]
+        set slew [lindex $slews [dict get $job slew]]
         set row {}
         foreach key $points load $loads {
             set what "$name $from>$to [side_label [dict get $case side]] [dict get $case input] slew $slew load $load"
@@ -201,7 +202,7 @@ proc arcs::combinational::collect {context arc results} {
     set contributions {}
     set senses {}
     set tables [dict create]
-    set count [llength $library::slews]
+    set count [llength $slews]
     foreach edge {rise fall} {
         set gathered [dict create delay {} slew {} energy {}]
         dict for {case rows} $measured {
@@ -242,9 +243,9 @@ proc arcs::combinational::collect {context arc results} {
     set power [list [list string related_pin $from]]
     foreach edge {rise fall} {
         set edge_tables [dict get $tables $edge]
-        lappend timing [liberty::table cell_$edge $library::delay_template $library::slews $loads [dict get $edge_tables delay]]
-        lappend timing [liberty::table ${edge}_transition $library::delay_template $library::slews $loads [dict get $edge_tables slew]]
-        lappend power [liberty::table ${edge}_power $library::power_template $library::slews $loads [dict get $edge_tables energy]]
+        lappend timing [liberty::table cell_$edge $library::delay_template $slews $loads [dict get $edge_tables delay]]
+        lappend timing [liberty::table ${edge}_transition $library::delay_template $slews $loads [dict get $edge_tables slew]]
+        lappend power [liberty::table ${edge}_power $library::power_template $slews $loads [dict get $edge_tables energy]]
     }
     lappend contributions [list pin $to [list group timing {} $timing]] [list pin $to [list group internal_power {} $power]]
     return $contributions

@@ -1,0 +1,397 @@
+# Bench procedures
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell regcells_mxdfr_1
+    variable runs 0
+    variable started [clock milliseconds]
+    # Lines that void a run, in any case
+    variable trouble {
+        {^\s*error}
+        {failed!}
+        {not a valid}
+        {aborted}
+        {timestep too small}
+        {singular matrix}
+        {no such vector}
+        {fatal}
+    }
+}
+
+proc bench::say {text} {
+    puts $text
+    flush stdout
+}
+
+proc bench::setting {name} {
+    set key SIGNOFF_$name
+    if {![info exists ::env($key)] || $::env($key) eq ""} {
+        error "$key is not set, so the bench must run under signoff"
+    }
+    return $::env($key)
+}
+
+proc bench::vdd {} {
+    set vdd [setting VDD]
+    if {![number $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD \"$vdd\" is no positive number"
+    }
+    return $vdd
+}
+
+proc bench::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc bench::readfile {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc bench::writefile {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+proc bench::words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Read one subcircuit, with continuation lines joined
+proc bench::subckt {path name} {
+    set lines {}
+    foreach line [split [readfile $path] \n] {
+        set trimmed [string trimleft $line]
+        if {[string index $trimmed 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set body {}
+    foreach line $lines {
+        set words [words $line]
+        set first [string tolower [lindex $words 0]]
+        if {![llength $body]} {
+            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+                lappend body $line
+            }
+        } else {
+            lappend body $line
+            if {$first eq ".ends"} {
+                return $body
+            }
+        }
+    }
+    error "$path holds no complete subcircuit $name"
+}
+
+# List the device lines as words
+proc bench::devices {lines} {
+    set devices {}
+    foreach line [lrange $lines 1 end-1] {
+        set words [words $line]
+        if {[llength $words] && [string index [lindex $words 0] 0] ni {* .}} {
+            lappend devices $words
+        }
+    }
+    return $devices
+}
+
+proc bench::has_net {lines net} {
+    foreach words [devices $lines] {
+        foreach word [lrange $words 1 end] {
+            if {[string equal -nocase $word $net]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Copy a subcircuit with an inner net as its last port
+proc bench::expose {lines net name} {
+    set header [words [lindex $lines 0]]
+    set ports {}
+    set parameters {}
+    foreach word [lrange $header 2 end] {
+        if {[string first = $word] >= 0 || [llength $parameters]} {
+            lappend parameters $word
+        } else {
+            lappend ports $word
+        }
+    }
+    foreach port $ports {
+        if {[string equal -nocase $port $net]} {
+            error "$net is a port of [lindex $header 1] already"
+        }
+    }
+    if {![has_net $lines $net]} {
+        error "$net is no net of [lindex $header 1], so the layout must label it"
+    }
+    set result [list [join [list .subckt $name {*}$ports $net {*}$parameters]]]
+    lappend result {*}[lrange $lines 1 end-1] ".ends $name"
+    return $result
+}
+
+# Remove the X2 keeper (PMOS from VDD to X2, gate QB), every finger of it
+proc bench::drop_keeper {lines} {
+    set result [list [lindex $lines 0]]
+    set dropped 0
+    foreach line [lrange $lines 1 end] {
+        set words [words $line]
+        if {[llength $words] >= 6} {
+            lassign [lmap word [lrange $words 1 5] {string tolower $word}] drain gate source bulk model
+            if {$model eq "sg13_lv_pmos" && $gate eq "qb"
+                    && ([list $drain $source] eq {x2 vdd} || [list $drain $source] eq {vdd x2})} {
+                incr dropped
+                continue
+            }
+        }
+        lappend result $line
+    }
+    if {!$dropped} {
+        error "no keeper (PMOS from VDD to X2 with gate QB) in [lindex [words [lindex $lines 0]] 1]"
+    }
+    return $result
+}
+
+# Sum the capacitors on a net (F)
+proc bench::net_capacitance {lines net} {
+    set total 0.0
+    foreach words [devices $lines] {
+        if {[string tolower [string index [lindex $words 0] 0]] ne "c" || [llength $words] < 4} {
+            continue
+        }
+        lassign $words name plus minus value
+        if {[string equal -nocase $plus $net] || [string equal -nocase $minus $net]} {
+            if {[string equal -nocase $plus $minus]} {
+                continue
+            }
+            set total [expr {$total + [spice_number $value]}]
+        }
+    }
+    return $total
+}
+
+proc bench::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text -> mantissa suffix]} {
+        error "\"$text\" is no SPICE number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Take ngspice, or the stand-in that REGCELLS_NGSPICE names
+proc bench::simulator {} {
+    if {[info exists ::env(REGCELLS_NGSPICE)] && $::env(REGCELLS_NGSPICE) ne ""} {
+        return $::env(REGCELLS_NGSPICE)
+    }
+    return ngspice
+}
+
+# Run one deck in its folder
+proc bench::simulate {folder name deck} {
+    variable trouble
+    variable runs
+    incr runs
+    writefile [file join $folder $name.sp] $deck
+    set log [file join $folder $name.log]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}[simulator] -b $name.sp >& $log} message]
+    cd $here
+    set output [expr {[file exists $log] ? [readfile $log] : ""}]
+    if {$failed} {
+        error "ngspice failed on $name.sp in $folder: $message"
+    }
+    foreach line [split $output \n] {
+        foreach pattern $trouble {
+            if {[regexp -nocase -- $pattern $line]} {
+                error "ngspice reported \"[string trim $line]\" on $name.sp in $folder"
+            }
+        }
+    }
+    return $output
+}
+
+# Read named values, each printed once
+proc bench::values {output names} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "ngspice printed $name twice"
+        }
+        if {![number $value]} {
+            error "ngspice printed \"$value\" for $name, which is no number"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "ngspice printed no $name"
+        }
+    }
+    return $found
+}
+
+# Search the latest captured arrival to 1 ps.
+# Both ends are simulated first, because a bracket that misses the answer
+# would otherwise return one of its ends as a result.
+proc bench::latest {probe early late} {
+    if {![{*}$probe $early]} {
+        error "data arriving $early ps after the edge is not captured, so the bracket $early to $late ps does not hold the answer"
+    }
+    if {[{*}$probe $late]} {
+        error "data arriving $late ps after the edge is still captured, so the bracket $early to $late ps does not hold the answer"
+    }
+    while {$late - $early > 1} {
+        set middle [expr {($early + $late) / 2}]
+        if {[{*}$probe $middle]} {
+            set early $middle
+        } else {
+            set late $middle
+        }
+    }
+    return $early
+}
+
+# Pick the worst of label and value pairs, the first of equals
+proc bench::worst {results {worst lowest}} {
+    if {$worst ni {lowest highest}} {
+        error "the worst is the lowest or the highest, not \"$worst\""
+    }
+    if {![llength $results]} {
+        error "no results to pick the worst from"
+    }
+    lassign [lindex $results 0] label extreme
+    foreach result [lrange $results 1 end] {
+        set value [lindex $result 1]
+        if {$worst eq "lowest" ? $value < $extreme : $value > $extreme} {
+            lassign $result label extreme
+        }
+    }
+    return [list $label $extreme]
+}
+
+# Read the CLK max_transition (ns) from the cell description
+proc bench::clk_max_transition {{path ""}} {
+    variable root
+    variable cell
+    if {$path eq ""} {
+        set path [file join $root cells $cell $cell.char.tcl]
+    }
+    if {![file exists $path]} {
+        error "$path is missing, and the CLK max_transition is read from it"
+    }
+    return [pin_option $path CLK -max_transition]
+}
+
+# Read a pin option in a safe interpreter that ignores other commands
+proc bench::pin_option {path pin option} {
+    set child [interp create -safe]
+    $child eval {proc unknown args {}}
+    $child eval [list set pin_name $pin]
+    $child eval {
+        set found {}
+        proc pin {name args} {
+            if {$name eq $::pin_name} {
+                lappend ::found $args
+            }
+        }
+    }
+    set failed [catch {$child eval [readfile $path]} message]
+    set found [$child eval {set found}]
+    interp delete $child
+    if {$failed} {
+        error "$path: $message"
+    }
+    if {[llength $found] != 1} {
+        error "$path describes pin $pin [llength $found] times, not once"
+    }
+    set words [lrange [lindex $found 0] 1 end]
+    set at [lsearch -exact $words $option]
+    if {$at < 0 || $at + 1 >= [llength $words]} {
+        error "$path gives no $option for pin $pin"
+    }
+    set value [lindex $words $at+1]
+    if {![number $value] || $value <= 0} {
+        error "$path: $option \"$value\" of pin $pin is no positive number"
+    }
+    return $value
+}
+
+# Take the index slews (ns) up to a limit, and the limit
+proc bench::clk_slews {limit} {
+    variable root
+    set child [interp create]
+    set failed [catch {
+        $child eval [list source [file join $root char library.tcl]]
+        $child eval {set library::slews}
+    } index]
+    interp delete $child
+    if {$failed} {
+        error "cannot read the slew index from char/library.tcl: $index"
+    }
+    set slews {}
+    foreach slew $index {
+        if {$slew <= $limit * (1 + 1e-9)} {
+            lappend slews $slew
+        }
+    }
+    if {![llength $slews] || [lindex $slews end] < $limit * (1 - 1e-9)} {
+        lappend slews $limit
+    }
+    return $slews
+}
+
+# Build a ramp through its 50% point.
+# The slew is a 20-80% time, as in the kit's index, so the ramp lasts slew/0.6.
+proc bench::ramp {at slew from to} {
+    set half [expr {$slew / 0.6 / 2}]
+    return [list [expr {$at - $half}] $from [expr {$at + $half}] $to]
+}
+
+# Write a time (ns) to 0.1 fs
+proc bench::time_ns {value} {
+    set text [string trimright [format %.7f $value] 0]
+    return "[string trimright $text .]n"
+}
+
+# Build a PWL source from ramps
+proc bench::pwl {name nodes level ramps} {
+    set points [list 0 $level]
+    foreach ramp $ramps {
+        lassign $ramp start from end to
+        lappend points [time_ns $start] $from [time_ns $end] $to
+    }
+    return "$name $nodes pwl([join $points])"
+}
+
+# Run a bench, exiting with 1 on any error
+proc bench::main {name script} {
+    variable runs
+    variable started
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+    say [format "%s: %d ngspice runs in %.1f s" $name $runs [expr {([clock milliseconds] - $started) / 1000.0}]]
+    exit 0
+}

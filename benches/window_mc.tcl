@@ -1,0 +1,47 @@
+# Late capture window under mismatch
+
+source [file join [file dirname [file normalize [info script]]] window.tcl]
+
+# signoff runs this bench once for each mismatch sample, and every ngspice run
+# of a sample draws the same mismatch from the header's seed. To fit the run
+# time, a sample searches only the combinations that were worst in the nominal
+# window search, which are data 1 after a previous Q of 0 at the fastest and
+# the slowest CLK slew. Both values of S are kept because each selects its own
+# transistors, whose mismatch differs. In the nominal search the other
+# combinations came 38 ps or more later at every corner, so they are left out.
+# The window bench prints its worst combination at each slew, which shows when
+# this no longer holds.
+namespace eval window_mc {
+    variable data 1
+    variable previous 0
+}
+
+proc window_mc::combinations {slews} {
+    variable data
+    variable previous
+    set result {}
+    foreach slew [lsort -unique -real [list [lindex $slews 0] [lindex $slews end]]] {
+        foreach select {0 1} {
+            lappend result [dict create data $data select $select previous $previous slew $slew]
+        }
+    }
+    return $result
+}
+
+proc window_mc::main {} {
+    set folder [bench::setting DIR]
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    bench::say "window_mc: corner [bench::setting CORNER], VDD [bench::vdd] V, seed [expr {$seed eq {} ? {none} : $seed}]"
+    set limit [bench::clk_max_transition]
+    set slews [bench::clk_slews $limit]
+    set results [window::search [combinations $slews] $folder]
+
+    # Report the worst of this sample
+    lassign [bench::worst $results] combination latest
+    bench::say "window_mc: worst: [window::label $combination]"
+    puts "late_capture_ps = $latest"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    bench::main window_mc window_mc::main
+}

@@ -1,0 +1,224 @@
+# Input pin energy and capacitance of flip-flops, with the outputs held
+
+namespace eval arcs::hidden {}
+
+# One case per stored level in which the pin can move away from its rest
+# level and back without moving an output. Data pins move with the clock low.
+proc arcs::hidden::cases {description arc} {
+    set pin [dict get $arc from]
+    if {![dict size [dict get $description ff]]} {
+        error "hidden power of $pin: the cell has no ff"
+    }
+    if {$pin ni [cell::inputs $description]} {
+        error "hidden power of $pin: $pin is no input"
+    }
+    lassign [flop::clear $description] clear active
+    set found {}
+    foreach stored {0 1} {
+        if {$pin eq $clear && [flop::moves $description $stored]} {
+            continue
+        }
+        set data [lindex [flop::states $description $stored] 0]
+        if {$pin eq $clear} {
+            set rest [expr {!$active}]
+        } elseif {$pin eq [flop::clock $description]} {
+            set rest 0
+        } else {
+            set rest [dict get $data $pin]
+        }
+        lappend found [dict create stored $stored data $data rest $rest away [expr {$rest ? "fall" : "rise"}]]
+    }
+    return $found
+}
+
+# Output levels of a stored level as a Liberty condition, such as "!Q"
+proc arcs::hidden::when {description stored} {
+    set levels [dict create]
+    foreach pin [cell::outputs $description] {
+        dict set levels $pin [flop::output $description $pin $stored]
+    }
+    return [function::condition $levels]
+}
+
+proc arcs::hidden::window {description case slew} {
+    set load [lindex $library::loads 0]
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set prepared [flop::prepare $description [dict get $case data] $load]
+    set away [dict get $prepared ready]
+    set back [expr {$away + $ramp + [flop::settling $load]}]
+    set stop [expr {$back + $ramp + [flop::settling $load]}]
+    set step $flop::step
+    return [dict create prepared $prepared away $away back $back ramp $ramp stop $stop step $step]
+}
+
+proc arcs::hidden::measure_lines {description pin away back stop} {
+    set node [deck::node $pin]
+    set begin [deck::number $away]
+    set middle [deck::number $back]
+    set end [deck::number $stop]
+    set lines [list \
+        "meas tran qaway integ i(vvdd) from=$begin to=$middle" \
+        "meas tran raway integ i(vvddref) from=$begin to=$middle" \
+        "meas tran qback integ i(vvdd) from=$middle to=$end" \
+        "meas tran rback integ i(vvddref) from=$middle to=$end" \
+        "meas tran caway integ i(v$node) from=$begin to=$middle" \
+        "meas tran jaway find i(v$node) at=[deck::number [expr {$back - 1e-12}]]" \
+        "meas tran cback integ i(v$node) from=$middle to=$end" \
+        "meas tran jback find i(v$node) at=[deck::number [expr {$stop - 1e-12}]]"]
+    foreach output [cell::outputs $description] {
+        set out [deck::node $output]
+        lappend lines "meas tran vbefore_$out find v($out) at=$begin" \
+            "meas tran vaway_$out find v($out) at=[deck::number [expr {$back - 1e-12}]]" \
+            "meas tran vback_$out find v($out) at=[deck::number [expr {$stop - 1e-12}]]"
+    }
+    return $lines
+}
+
+proc arcs::hidden::measures {description} {
+    set names {qaway raway qback rback caway jaway cback jback}
+    foreach output [cell::outputs $description] {
+        set out [deck::node $output]
+        lappend names vbefore_$out vaway_$out vback_$out
+    }
+    return $names
+}
+
+# A second instance whose pin only takes the preparing ramps, on a supply of
+# its own. Its supply charge is taken off the measured one, because the
+# internal nodes of a slow corner are still settling when the pin moves,
+# which a leakage current read at one instant does not cancel.
+proc arcs::hidden::reference {description pin vdd load prepared} {
+    set name [dict get $description name]
+    set node [deck::node $pin]
+    set nodes {}
+    foreach port [cell::ports $description] {
+        set port_node [deck::node $port]
+        if {$port eq $pin} {
+            set port_node ${node}_rest
+        } elseif {$port in [cell::outputs $description]} {
+            set port_node ${port_node}_ref
+        } elseif {$port eq "VDD"} {
+            set port_node vddref
+        }
+        lappend nodes $port_node
+    }
+    set held {}
+    foreach line [flop::sources $description $vdd [dict get $prepared levels] [dict get $prepared ramps]] {
+        if {[string match "v$node $node *" $line]} {
+            set held [string replace $line 0 [expr {2 * [string length $node] + 1}] "v${node}_rest ${node}_rest"]
+        }
+    }
+    if {$held eq ""} {
+        error "hidden power of $pin: no source for the reference instance"
+    }
+    set lines [list "xref [join $nodes] $name" "vvddref vddref 0 $vdd" $held]
+    foreach output [cell::outputs $description] {
+        lappend lines "cref_[deck::node $output] [deck::node $output]_ref 0 $load"
+    }
+    return $lines
+}
+
+# One deck per case and slew, with a single transient
+proc arcs::hidden::jobs {context arc} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set pin [dict get $arc from]
+    set load [deck::number [expr {[lindex $library::loads 0] * 1e-12}]]
+    set loads [lmap output [cell::outputs $description] {
+        string cat "cload_[deck::node $output] [deck::node $output] 0 $load"
+    }]
+
+    set jobs {}
+    foreach case [cases $description $arc] {
+        set when [when $description [dict get $case stored]]
+        set rest [dict get $case rest]
+        set index 0
+        foreach slew [library::pin_axis $description $pin] {
+            set window [window $description $case $slew]
+            dict with window {}
+
+            # Move the pin away from its rest level and back
+            set all [dict get $prepared ramps]
+            lappend all [list $pin $away $ramp [expr {!$rest}]] [list $pin $back $ramp $rest]
+            set sources [flop::sources $description $vdd [dict get $prepared levels] $all]
+
+            set control [list \
+                "tran [deck::number [expr {$step / 10}]] [deck::number $stop] 0 [deck::number $step]" \
+                "echo point 0" \
+                {*}[measure_lines $description $pin $away $back $stop]]
+            set spec [dict create title "$pin hidden power, $when, slew $slew ns" corner $corner \
+                netlist [dict get $context netlist] cell $description \
+                sources $sources loads $loads control $control \
+                extra [reference $description $pin $vdd $load $prepared]]
+            lappend jobs [dict create \
+                id "[dict get $context prefix].$pin.hidden.q[dict get $case stored].s$index" \
+                label "$name $pin hidden $when slew $slew" \
+                deck [deck::text $spec] points {0} measures [measures $description] transients 1 \
+                case $case slew $index away $away back $back stop $stop]
+            incr index
+        }
+    }
+    return $jobs
+}
+
+proc arcs::hidden::collect {context arc results} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set vdd [dict get $context corner vdd]
+    set pin [dict get $arc from]
+    set slews [library::pin_axis $description $pin]
+
+    # Gather energy (pJ) and charge over swing (pF) of each edge
+    set measured [dict create]
+    foreach id [dict keys $results] {
+        if {![string match "[dict get $context prefix].$pin.hidden.*" $id]} {
+            continue
+        }
+        set job [dict get $results $id job]
+        set case [dict get $job case]
+        set values [dict get $results $id values 0]
+        set stored [dict get $case stored]
+        set what "$name $pin hidden [when $description $stored] slew [lindex $slews [dict get $job slew]]"
+        foreach output [cell::outputs $description] {
+            set rail [expr {[flop::output $description $output $stored] * $vdd}]
+            foreach phase {before away back} {
+                limits::settled "$what: $output $phase" [dict get $values v${phase}_[deck::node $output]] $rail $vdd
+            }
+        }
+        set away [dict get $case away]
+        set back [expr {$away eq "rise" ? "fall" : "rise"}]
+        set spans [dict create away [expr {[dict get $job back] - [dict get $job away]}] \
+            back [expr {[dict get $job stop] - [dict get $job back]}]]
+        set point [dict create]
+        foreach phase {away back} edge [list $away $back] {
+            set span [dict get $spans $phase]
+            set supply [expr {[dict get $values q$phase] - [dict get $values r$phase]}]
+            set energy [expr {-$vdd * $supply * 1e12}]
+            set charge [expr {[dict get $values c$phase] - [dict get $values j$phase] * $span}]
+            dict set point $edge [dict create energy $energy capacitance [expr {abs($charge) / $vdd * 1e12}]]
+        }
+        dict set measured $case [dict get $job slew] $point
+    }
+
+    # One internal power group for each stored level
+    set contributions {}
+    set count [llength $slews]
+    dict for {case rows} $measured {
+        if {[dict size $rows] != $count} {
+            error "$name $pin hidden power: [dict size $rows] of $count slews were measured"
+        }
+        set power [list [list string when [when $description [dict get $case stored]]]]
+        foreach edge {rise fall} {
+            set energy [lmap index [lsort -integer [dict keys $rows]] {dict get $rows $index $edge energy}]
+            lappend power [liberty::table ${edge}_power $library::passive_template $slews {} [list $energy]]
+            lappend contributions [list capacitance $pin $edge [dict get $rows 0 $edge capacitance]]
+        }
+        lappend contributions [list pin $pin [list group internal_power {} $power]]
+    }
+    if {![dict size $measured]} {
+        error "$name $pin hidden power: nothing was measured"
+    }
+    return $contributions
+}

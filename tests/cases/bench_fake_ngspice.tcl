@@ -1,0 +1,27 @@
+# Stand-in for ngspice in the bench tests
+
+# Fail outright when asked to
+if {[info exists env(BENCH_FAKE_STATUS)] && $env(BENCH_FAKE_STATUS) != 0} {
+    puts "fake ngspice stops with status $env(BENCH_FAKE_STATUS)"
+    exit $env(BENCH_FAKE_STATUS)
+}
+
+# Answer a late capture deck: captured up to BENCH_FAKE_LATEST ps
+set fh [open [lindex $argv end]]
+set title [gets $fh]
+close $fh
+if {[info exists env(BENCH_FAKE_LATEST)]
+        && [regexp {data (\d) S \d previous Q (\d) .* arrival (-?\d+) ps} $title -> data previous arrival]} {
+    set vdd $env(SIGNOFF_VDD)
+    set captured [expr {$arrival <= $env(BENCH_FAKE_LATEST)}]
+    set level [expr {($captured ? $data : !$data) * $vdd}]
+    puts "q_before            =  [expr {$previous * $vdd}]"
+    puts "q_low               =  $level at=  4.3e-09"
+    puts "q_high              =  $level at=  4.4e-09"
+    exit 0
+}
+
+# Otherwise print a prepared log
+set fh [open $env(BENCH_FAKE_OUTPUT)]
+puts -nonewline [read $fh]
+close $fh

@@ -9,9 +9,18 @@ tap cell that is also the row end cap. Each cell is drawn from an xschem schemat
 a Magic Tcl layout script, extracted by `signoff extract`, and characterised with
 ngspice by the project's own Tcl characteriser.
 
-This release holds the template, `regcells_inv_1`, `regcells_tap_1` and
-`regcells_fill_1`, `_2` and `_4`. The flip-flop and the other cells of the plan are
-listed in `signoff/pending` until they are built.
+This release holds the template, the flip-flop `regcells_mxdfr_1`,
+`regcells_inv_1`, `regcells_tap_1` and `regcells_fill_1`, `_2` and `_4`. The other
+cells of the plan, the register-file block and the flip-flop's setup, hold,
+recovery, removal and pulse-width arcs are listed in `signoff/pending` until they
+are built.
+
+| Cell | Function | Size (um) |
+|---|---|---|
+| `regcells_mxdfr_1` | Q takes (S ? D1 : D0) at CLK rise, Q = 0 while RESET_B is low | 18.72 by 3.36 |
+| `regcells_inv_1` | Y = !A | 1.44 by 3.36 |
+| `regcells_tap_1` | substrate and N-well ties, row end cap | 0.96 by 3.36 |
+| `regcells_fill_1`, `_2`, `_4` | rails, N-well and pSD | 0.48, 0.96, 1.92 by 3.36 |
 
 ## Set-up
 
@@ -48,7 +57,8 @@ is listed in `signoff/pending` with its reason, which is the state of this relea
 | `cells/CELL/` | schematic and symbol, Magic layout script, characterisation description |
 | `tech/` | template numbers and drawing procedures, site LEF, LEF library writer |
 | `char/` | characteriser, Liberty and Verilog writers |
+| `benches/` | own ngspice benches of the specification's rows, sizing sweeps |
 | `lib/`, `lef/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests, own cases, fixtures, planted faults |
-| `doc/` | template, design review |
+| `doc/` | template, sizing, design review |

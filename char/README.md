@@ -48,18 +48,49 @@ arc combinational -from A -to Y
 
 | command | meaning |
 |---|---|
-| `kind` | `combinational`, `tap` or `filler` |
+| `kind` | `combinational`, `sequential`, `tap` or `filler` |
 | `area` | area in um2, checked against `size` when both are given |
 | `size` | width and height in um |
 | `footprint` | Liberty `cell_footprint` |
-| `pin NAME DIRECTION ?options?` | `input` or `output`, with `-function` (Liberty syntax) and `-max_capacitance` (pF) on outputs |
-| `arc KIND -from PIN -to PIN ?options?` | one arc, measured by `arcs/KIND.tcl` |
+| `pin NAME DIRECTION ?options?` | `input` or `output`, with `-function` (Liberty syntax) and `-max_capacitance` (pF) on outputs and `-max_transition` (ns) on inputs |
+| `ff STATE INVERTED ?options?` | the storage of a sequential cell, with `-next_state`, `-clocked_on` and `-clear` as in Liberty's `ff` group |
+| `arc KIND -from PIN ?-to PIN? ?options?` | one arc, measured by `arcs/KIND.tcl` |
 
 Pins are listed in the order of the subckt ports, which end with VDD and VSS. Tap and filler cells have no pins and are not simulated.
 
+An input's slew index ends at its `-max_transition`, which must be one of the index values given below, because a table must reach it without extrapolation. Inputs without the option use the whole index.
+
+### Sequential cells
+
+A sequential cell holds one `ff`, and its outputs are functions of the state names (`IQ`, `IQN`). The clock must be a single input pin, captured on its rising edge, and the flip-flop must have a clear, because every run is prepared from one. The multiplexed flip-flop's description shows the arc kinds:
+
+```
+kind sequential
+pin D0 input
+pin D1 input
+pin S input
+pin CLK input -max_transition 0.6408
+pin RESET_B input
+pin Q output -function "IQ" -max_capacitance 0.3
+
+ff IQ IQN -next_state "(S&D1)|(!S&D0)" -clocked_on "CLK" -clear "!RESET_B"
+
+arc rising_edge -from CLK -to Q
+arc clear -from RESET_B -to Q
+arc hidden -from D0
+```
+
+| arc kind | Liberty groups |
+|---|---|
+| `rising_edge` | timing (`rising_edge`) and internal power from the clock to an output |
+| `clear` | timing (`clear`) and internal power from the clear to an output, one edge only |
+| `hidden` | internal power of an input that does not move an output, one group per stored state, and its capacitance |
+
+Every input needs a `hidden` arc or another arc that measures its capacitance. Setup, hold, recovery, removal and pulse width are not characterised yet, so the library has no constraint arcs.
+
 ## Measurements
 
-Every delay and slew table uses the kit's 7 by 7 index of input slew and load. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. One deck covers one input slew, and a control loop steps through the seven loads. The table entries are as follows.
+Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. One deck covers one input slew, and a control loop steps through the seven loads. The table entries are as follows.
 
 | entry | measurement |
 |---|---|
@@ -80,14 +111,32 @@ The run stops with an error, and writes no new library, when ngspice reports an 
 | output in each leakage state | within 10% of VDD of the rail that the function gives |
 | leakage in each state | positive |
 
+## Flip-flop measurements
+
+Each run of a flip-flop starts with the clear asserted. The clear is released at 0.2 ns, and a clock pulse from 0.5 ns to 1.5 ns stores the level that the run needs. When that pulse moves an output, the measured edge waits until the output has settled with the heaviest load of the deck (3 ns plus 40 ns per pF after the pulse). Edges of this preparation, and data edges, use the first index slew.
+
+| arc | cases, of which timing takes the slowest and energy the mean |
+|---|---|
+| clock to output | every data state that stores the new level, after a pulse that stored the other level from the same state with one data pin flipped. The data moves 1 ns before the measured clock edge. For the multiplexed flip-flop these are four states for each edge, both select levels with both levels of the unselected input |
+| clear | the clock low after a stored one, and the clock high after it |
+| hidden | the pin moves away from its rest level, and back 3 ns after that ramp, with each stored level that it leaves alone. Data pins move with the clock low, and the clock moves with data that stores the level already held |
+
+Leakage is measured for every input state with each stored level that the clear allows (48 states for the multiplexed flip-flop). A transient stores the level and sets the inputs, and 3 ns after the last edge it records every net of the subckt. An operating point with those voltages as `.nodeset` then gives the leakage, so the latches keep their state while floating nodes reach their DC level. The current at the end of the transient alone can be 50 times too high, because nodes that the last edges pushed below ground recover only through leakage. The `when` conditions name the output, for example `D0&!D1&!S&!CLK&RESET_B&Q`.
+
+The longest transient step of these runs is 10 ps at every slew, because the step control resolves the edges and shorter steps mostly lengthen the quiet preparation.
+
 ## Log
 
-`char.log` has one line per deck and one summary line per cell with its transient count, deck count, CPU seconds (from the shell's `times`) and wall seconds.
+`char.log` has one line per deck and one summary line per cell with its transient count, deck count, CPU seconds (from the shell's `times`) and wall seconds. The summary also names the worst leakage state and, for a flip-flop, the slowest case of each clock and clear arc at the first table point.
 
 ## Verilog
 
 `verilog.tcl` writes one module per cell. Path delays are `cell_rise` and `cell_fall` at 0.0186 ns input slew and 0.0234 pF load. Cells without pins become empty modules with an empty `specify` block.
 
+A cell with an `ff` group gets a state register, which an `always` block sets from `next_state` on the clock edge and clears while the clear is asserted. Its clock path names `next_state` as data source, as in `(posedge CLK => (Q : ...))`, and its clear path is `(negedge RESET_B => (Q : 1'b0))`. The clear has only a `cell_fall` table, so its entry is given as both delays. The models hold no timing checks yet.
+
 ## Adding an arc kind
 
 An arc kind is a file `arcs/KIND.tcl` with the namespace `arcs::KIND` and two procedures. `jobs` returns the decks for one arc, and `collect` turns their results into Liberty groups and input capacitances. A job can carry a `next` command that is called with its results and returns more jobs, which a search (setup, hold, recovery or removal) can use. The contract is described at the top of `arcs.tcl`.
+
+For a flip-flop, `flop.tcl` gives the data states that store a level, the preparation ramps and the source lines. A constraint arc can build its decks from `arcs::rising_edge::job` with a shorter setup time, and step that time from `next` until the capture fails. A search must stop after a fixed number of steps.
