@@ -69,7 +69,9 @@ Findings of the first review
        widths as scalars, and a logged transient count and CPU time for each cell and
        corner.
      - The characteriser logs both figures for every cell and corner, and CI prints
-       them with its minutes by stage. The flip-flop part is pending.
+       them with its minutes by stage. A clean-clone CI run on 8 cores took
+       27.6 minutes, 17.4 of them for the build with the flip-flop's
+       characterisation. The constraint arcs and the 2-core run are pending.
    * - 7
      - Without the keeper, leakage into and out of X2 balances, so the no-keeper fault
        could go uncaught.
