@@ -79,7 +79,8 @@ views: all
 	for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/regcells_$$corner.lib lib/; done
 	cp $(VERILOG) verilog/regcells.v
 
-unit:
+# Unit tests, some of which simulate the extracted flip-flop
+unit: $(BUILD)/extracted/.done
 	tclsh tests/run.tcl
 
 signoff: all

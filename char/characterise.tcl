@@ -81,6 +81,15 @@ proc log_lines {corner descriptions results notes} {
         }
         lappend lines $line
     }
+
+    # Add the corner's totals
+    set count 0
+    set cpu 0.0
+    dict for {id result} $results {
+        incr count [dict get $result transients]
+        set cpu [expr {$cpu + [dict get $result cpu]}]
+    }
+    lappend lines [format "corner %s: %d transients, %d decks, %.2f s CPU" $corner $count [dict size $results] $cpu]
     return $lines
 }
 
@@ -184,7 +193,7 @@ proc main {argv} {
     set lines [log_lines $cornername $descriptions $results $notes]
     write_file $logpath "[join $lines \n]\n"
     foreach line $lines {
-        if {[string match summary* $line]} {
+        if {[regexp {^(summary|corner) } $line]} {
             puts $line
         }
     }

@@ -9,10 +9,15 @@ namespace eval flop {
     # An output settles within 3 ns plus 40 ns per pF of its load
     variable settle 3e-9
     variable settle_per_farad 4e4
-    # Longest transient step (s). It does not shrink with short ramps as for
-    # combinational arcs, because step control resolves the edges and smaller
-    # steps would double the time spent on the quiet preparation.
-    variable step 10e-12
+    # Longest transient step (s). Step control resolves the edges. Against
+    # 10 ps steps and a reltol of 1e-5, no delay or slew of the library at tt
+    # and ss moved by more than 1% or 1 ps, and the CPU time fell by a
+    # quarter against 20 ps steps.
+    variable step 50e-12
+    # Transient options of every flip-flop run. Against a reltol of 1e-5,
+    # delays moved by 0.1 ps, slews by 0.3 ps and the supply charge of a
+    # heavy load by 0.003%, at half the CPU time.
+    variable options "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
 }
 
 proc flop::check {description} {
@@ -76,17 +81,38 @@ proc flop::states {description level} {
     return $found
 }
 
-# The data state with the first pin flipped that stores the other level
+# The data state nearest to a state that stores the other level: the first
+# pin flipped where one pin will do, else the fewest pins, in pin order
 proc flop::prior {description state} {
     set next [dict get $description ff next_state]
     set level [function::evaluate $next $state]
-    dict for {pin value} $state {
-        set other [dict replace $state $pin [expr {!$value}]]
-        if {[function::evaluate $next $other] != $level} {
-            return $other
+    set pins [dict keys $state]
+    for {set count 1} {$count <= [llength $pins]} {incr count} {
+        foreach flipped [Choices $pins $count] {
+            set other $state
+            foreach pin $flipped {
+                dict set other $pin [expr {![dict get $state $pin]}]
+            }
+            if {[function::evaluate $next $other] != $level} {
+                return $other
+            }
         }
     }
-    error "ff: no single data pin changes the state stored from [label $state]"
+    error "ff: no data state stores the other level than [label $state]"
+}
+
+# Every choice of count items from a list, in list order
+proc flop::Choices {items count} {
+    if {$count == 0} {
+        return {{}}
+    }
+    set found {}
+    for {set at 0} {$at <= [llength $items] - $count} {incr at} {
+        foreach rest [Choices [lrange $items [expr {$at + 1}] end] [expr {$count - 1}]] {
+            lappend found [list [lindex $items $at] {*}$rest]
+        }
+    }
+    return $found
 }
 
 # An output's level for a stored level

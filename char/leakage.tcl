@@ -112,10 +112,26 @@ proc leakage::when {description state stored} {
     return [function::condition $levels]
 }
 
-# Each state takes two runs. A transient stores the level and then sets the
-# inputs, and an operating point starts from its final node voltages. The
-# transient alone reads far too high, because nodes left floating by the last
-# edges, below ground among them, recover only through leakage.
+# States that share a stored level and a clock level, as lists of index and
+# state in the order of stored_states
+proc leakage::groups {description} {
+    set clock [flop::clock $description]
+    set groups [dict create]
+    set index 0
+    foreach item [stored_states $description] {
+        lassign $item state stored
+        dict lappend groups "$stored [dict get $state $clock]" [list $index $state]
+        incr index
+    }
+    return $groups
+}
+
+# Each state takes two runs. A transient stores the level and then steps
+# through every input state with that stored level and clock level, holding
+# each for the quiet time, and an operating point starts from the final node
+# voltages of each state. The transient alone reads far too high, because
+# nodes left floating by the last edges, below ground among them, recover only
+# through leakage.
 proc leakage::stored_jobs {context} {
     variable quiet
     set description [dict get $context cell]
@@ -129,30 +145,49 @@ proc leakage::stored_jobs {context} {
     set measures [lmap node $nodes {string cat n [lsearch -exact $nodes $node]}]
 
     set jobs {}
-    set index 0
-    foreach item [stored_states $description] {
-        lassign $item state stored
+    dict for {group items} [groups $description] {
+        lassign $group stored level
         set data [lindex [flop::states $description $stored] 0]
-        set prepared [flop::prepare $description $data 0 [dict get $state $clock]]
-        set ready [dict get $prepared ready]
-        set settled [dict merge [dict get $prepared levels] [list $clock [dict get $state $clock] $clear [expr {!$active}]]]
-        set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $settled $state $ready]]
-        set stop [expr {$ready + $quiet}]
-        set end [deck::number [expr {$stop - 1e-12}]]
+        set prepared [flop::prepare $description $data 0 $level]
+        set time [dict get $prepared ready]
+        set held [dict merge [dict get $prepared levels] [list $clock $level $clear [expr {!$active}]]]
+        set ramps [dict get $prepared ramps]
 
-        set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]" \
-            "echo point 0"]
-        foreach node $nodes measure $measures {
-            lappend control "meas tran $measure find v($node) at=$end"
+        # Hold each state for the quiet time and record every node at its end
+        set control {}
+        set points {}
+        set labels {}
+        foreach item $items {
+            lassign $item index state
+            lappend ramps {*}[flop::change $held $state $time]
+            set held $state
+            set time [expr {$time + $quiet}]
+            set end [deck::number [expr {$time - 1e-12}]]
+            lappend control "echo point $index"
+            foreach node $nodes measure $measures {
+                lappend control "meas tran $measure find v($node) at=$end"
+            }
+            lappend points $index
         }
-        set when [when $description $state $stored]
-        set spec [dict create title "state for leakage when $when" corner $corner netlist [dict get $context netlist] \
-            cell $description sources [flop::sources $description $vdd [dict get $prepared levels] $ramps] \
-            loads {} control $control]
-        lappend jobs [dict create id "[dict get $context prefix].leakage.$index.state" label "$name state $when" \
-            deck [deck::text $spec] points {0} measures $measures transients 1 \
-            next [list leakage::stored_point $context $index $state $stored $nodes]]
-        incr index
+        set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $time] 0 [deck::number $flop::step]" \
+            {*}$control]
+        set spec [dict create title "states for leakage, stored $stored, $clock=$level" corner $corner \
+            netlist [dict get $context netlist] cell $description options $flop::options \
+            sources [flop::sources $description $vdd [dict get $prepared levels] $ramps] loads {} control $control]
+        lappend jobs [dict create id "[dict get $context prefix].leakage.q$stored.c$level" \
+            label "$name states with stored $stored and $clock=$level" \
+            deck [deck::text $spec] points $points measures $measures transients 1 \
+            next [list leakage::stored_points $context $items $stored $nodes]]
+    }
+    return $jobs
+}
+
+# The operating points of a group of states
+proc leakage::stored_points {context items stored nodes job values} {
+    set jobs {}
+    foreach item $items {
+        lassign $item index state
+        lappend jobs {*}[stored_point $context $index $state $stored $nodes $job [dict create 0 [dict get $values $index]]]
     }
     return $jobs
 }

@@ -18,16 +18,15 @@ proc flopcases::results {kind arc slow} {
     set vdd [dict get $corner vdd]
     set results [dict create]
     foreach job [arcs::${kind}::jobs $context $arc] {
-        set case [dict get $job case]
-        set factor [expr {[dict get $case {*}[lindex $slow 0]] == [lindex $slow 1] ? 2.0 : 1.0}]
-        set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+        set column [expr {[dict get $job load] + 1}]
         set values [dict create]
-        set column 1
-        foreach point [dict get $job points] {
-            dict set values $point [dict create delay [expr {$factor * $column * 1e-11}] \
+        foreach segment [dict get $job segments] {
+            set case [dict get $segment case]
+            set factor [expr {[dict get $case {*}[lindex $slow 0]] == [lindex $slow 1] ? 2.0 : 1.0}]
+            set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+            dict set values [dict get $segment point] [dict create delay [expr {$factor * $column * 1e-11}] \
                 slew [expr {$factor * $column * 2e-11}] qsupply -1e-15 isupply 0 qinput -3e-15 iinput 0 \
                 vstart [lindex $rails 0] vfinal [lindex $rails 1]]
-            incr column
         }
         dict set results [dict get $job id] [dict create values $values job $job]
     }
@@ -80,7 +79,7 @@ test "flop: the clock axis stops at max_transition, also just past it" {
         lappend slews $slew
     }
     same {0.0186 0.0966 0.174 0.3294 0.6408} [lsort -unique -real $slews] "slews of the CLK decks"
-    same 40 [llength $slews] "CLK deck count"
+    same 35 [llength $slews] "CLK deck count"
 }
 
 test "flop: the slowest select state sets the CLK-to-Q delay, in either order" {
@@ -115,8 +114,8 @@ test "flop: the slower clock level sets the clear delay, in either order" {
 test "flop: a Q that has not settled before the clock edge stops the collection" {
     set results [flopcases::results rising_edge {kind rising_edge from CLK to Q} {{side S} 0}]
     set id [lindex [dict keys $results] end]
-    dict set results $id values 1e-15 vstart 0.6
-    fails {output before the edge is 0.6 V} {
+    dict set results $id values c5 vstart 0.6
+    fails {D0=0 D1=0 S=1 fall slew 0.6408 load 0.3: output before the edge is 0.6 V} {
         arcs::rising_edge::collect $flopcases::context {kind rising_edge from CLK to Q} $results
     }
 }
@@ -127,7 +126,7 @@ test "flop: a CLK-to-Q run in which Q never switches stops the characteriser" {
     set folder [file normalize $harness::scratch/stuck]
     deck::spiceinit $folder
     with_env [list SPICE_USERINIT_DIR $folder] {
-        fails {CLK>Q rise .*: ngspice reported: .*meas tran delay .* failed!} {pool::run [list $job] $folder -workers 1}
+        fails {CLK>Q slew 0.0186 load 0.001: ngspice reported: .*meas tran delay .* failed!} {pool::run [list $job] $folder -workers 1}
     }
 }
 
@@ -205,23 +204,41 @@ test "flop: inner nets of the schematic and the extracted inverter" {
     same {} [cell::nets [cell::load cells regcells_inv_1] tests/fixtures/regcells_inv_1.extracted.spice]
 }
 
-test "flop: the leakage point starts from the state transient's node voltages" {
+test "flop: the leakage points start from the node voltages of their states" {
     set context [dict replace $flopcases::context netlist tests/fixtures/regcells_mxdfr_1.schematic.spice]
-    set job [lindex [leakage::jobs $context] 2]
-    same "mxdfr.leakage.2.state" [dict get $job id]
-    set values [dict create 0 [dict create]]
-    foreach measure [dict get $job measures] {
-        dict set values 0 $measure [expr {[string range $measure 1 end] / 100.0}]
+    set jobs [leakage::jobs $context]
+    same {mxdfr.leakage.q0.c0 mxdfr.leakage.q0.c1 mxdfr.leakage.q1.c0 mxdfr.leakage.q1.c1} \
+        [lsort [lmap job $jobs {dict get $job id}]] "state transients"
+    same 48 [llength [concat {*}[lmap job $jobs {dict get $job points}]]] "states over all transients"
+    foreach job $jobs {
+        if {[dict get $job id] eq "mxdfr.leakage.q1.c0"} {
+            break
+        }
     }
-    set point [lindex [{*}[dict get $job next] $job $values] 0]
+    same 2 [lindex [dict get $job points] 0] "first state with a stored one"
+
+    # Give each state its own voltages and check that each point takes its own
+    set values [dict create]
+    foreach index [dict get $job points] {
+        foreach measure [dict get $job measures] {
+            dict set values $index $measure [expr {[string range $measure 1 end] / 100.0 + $index / 1000.0}]
+        }
+    }
+    set points [{*}[dict get $job next] $job $values]
+    same [llength [dict get $job points]] [llength $points] "operating points"
+    set point [lindex $points 0]
     same "mxdfr.leakage.2" [dict get $point id]
     set deck [dict get $point deck]
-    foreach wanted {"vreset_b reset_b 0 dc 1.2" "vclk clk 0 dc 0" "v(xdut.ckn)=0 v(xdut.ckp)=0.01" "v(q)=0.19\n" "\nop\n"} {
+    foreach wanted {"vreset_b reset_b 0 dc 1.2" "vclk clk 0 dc 0" "v(xdut.ckn)=0.002 v(xdut.ckp)=0.012" "v(q)=0.192\n" "\nop\n"} {
         if {[string first $wanted $deck] < 0} {
             error "no \"$wanted\" in the operating point deck"
         }
     }
     same {leakage out_q} [dict get $point measures]
+    set last [lindex $points end]
+    if {[string first "v(xdut.ckn)=[deck::number [expr {[lindex [dict get $job points] end] / 1000.0}]]" [dict get $last deck]] < 0} {
+        error "the last operating point does not start from its own state"
+    }
 }
 
 test "flop: jobs that follow in a search belong to the cell of the first" {
@@ -234,8 +251,123 @@ test "flop: jobs that follow in a search belong to the cell of the first" {
         set done [pool::run [list $first] $folder -workers 1]
     }
     same {mxdfr mxdfr} [lmap id {state point} {dict get $done $id job cell}] "cells of the two jobs"
-    set line [lindex [log_lines typ [list [dict create name mxdfr kind sequential]] $done {}] end]
+    set line [lindex [log_lines typ [list [dict create name mxdfr kind sequential]] $done {}] end-1]
     if {![string match "summary mxdfr typ: 1 transients, 2 decks, *" $line]} {
         error "summary line \"$line\""
     }
+}
+
+# Replay the ramps of a train: the level stored before and after each clock
+# rise, and the time of the last data ramp before it
+proc flopcases::replay {description train} {
+    set clock [flop::clock $description]
+    lassign [flop::clear $description] clear active
+    set levels [dict get $train levels]
+    set stored 0
+    set last_data 0
+    set fallen 0
+    set edges {}
+    foreach ramp [lsort -real -index 1 [dict get $train ramps]] {
+        lassign $ramp pin start duration level
+        if {$pin eq $clock && $level == 1 && [dict get $levels $clear] != $active} {
+            set data [dict filter $levels key {*}[flop::data $description]]
+            set after [function::evaluate [dict get $description ff next_state] $data]
+            lappend edges [dict create time $start before $stored after $after data $data last_data $last_data \
+                fallen $fallen]
+            set stored $after
+        } elseif {$pin eq $clock && $level == 0} {
+            set fallen [expr {$start + $duration}]
+        } elseif {$pin eq $clear && $level == $active} {
+            set stored 0
+        } elseif {$pin in [flop::data $description]} {
+            set last_data $start
+        }
+        dict set levels $pin $level
+    }
+    return $edges
+}
+
+# Check that each measured clock edge of a train captures its case from the other level
+proc flopcases::check_train {description train setup} {
+    set edges [replay $description $train]
+    foreach segment [dict get $train segments] {
+        set case [dict get $segment case]
+        set match {}
+        foreach edge $edges {
+            if {abs([dict get $edge time] - [dict get $segment edge]) < 1e-15} {
+                set match $edge
+            }
+        }
+        if {![dict size $match]} {
+            error "no clock rise at the edge of [flop::label [dict get $case side]]"
+        }
+        same [dict get $case side] [dict get $match data] "data at the edge"
+        same [dict get $case stored] [dict get $match after] "level stored by [flop::label [dict get $case side]]"
+        same [expr {![dict get $case stored]}] [dict get $match before] "level held before [flop::label [dict get $case side]]"
+        if {[dict get $segment edge] - [dict get $match last_data] < $setup - 1e-3 * $setup} {
+            error "data of [flop::label [dict get $case side]] moves [dict get $match last_data] s, less than $setup s before its edge"
+        }
+        if {[dict get $segment edge] - [dict get $match fallen] < 0.999 * $arcs::rising_edge::low} {
+            error "the clock is low for less than $arcs::rising_edge::low s before [flop::label [dict get $case side]]"
+        }
+    }
+    return [llength $edges]
+}
+
+test "flop: each edge of a CLK train captures its case from the other level" {
+    set flop $flopcases::flop
+    set cases [arcs::rising_edge::order $flop [arcs::rising_edge::cases $flop {kind rising_edge from CLK to Q}]]
+    same {0 5 1 4 2 6 3 7} [lmap case $cases {dict get $case number}] "case order"
+    foreach load {0.001 0.3} {
+        set train [arcs::rising_edge::train $flop $cases 0.6408 $load 1e-9]
+        same 12 [flopcases::check_train $flop $train 1e-9] "clock rises with $load pF"
+        set segment [lindex [dict get $train segments] 3]
+        near [expr {0.6408e-9 / 0.6 + [flop::settling $load]}] \
+            [expr {[dict get $segment stop] - [dict get $segment edge]}] 1e-9 "window with $load pF"
+    }
+}
+
+test "flop: an AND front end stores a one between two of its zero cases" {
+    set flop [cell::load tests/cases/char_train and_ff]
+    set cases [arcs::rising_edge::order $flop [arcs::rising_edge::cases $flop {kind rising_edge from CLK to Q}]]
+    same {rise fall fall fall} [lmap case $cases {dict get $case output}] "case order"
+    same {A 1 B 1} [flop::prior $flop {A 0 B 0}] "prior state with two pins flipped"
+    set train [arcs::rising_edge::train $flop $cases 0.0186 0.0234 1e-9]
+    same 7 [flopcases::check_train $flop $train 1e-9] "clock rises with three extra captures"
+    same 4 [llength [dict get $train segments]] "measured edges"
+}
+
+test "flop: each clear of a RESET_B train finds a stored one and its clock level" {
+    set flop $flopcases::flop
+    set cases [arcs::clear::cases $flop {kind clear from RESET_B to Q}]
+    set train [arcs::clear::train $flop $cases 2.5074 0.3]
+    set edges [flopcases::replay $flop $train]
+    same {1 1} [lmap edge $edges {dict get $edge after}] "levels stored before each clear"
+    set clock 0
+    foreach segment [dict get $train segments] {
+        set high 0
+        foreach ramp [lsort -real -index 1 [dict get $train ramps]] {
+            lassign $ramp pin start duration level
+            if {$pin eq "CLK" && $start <= [dict get $segment edge]} {
+                set high $level
+            }
+        }
+        same [dict get $segment case clock] $high "CLK at the clear with CLK=[dict get $segment case clock]"
+        if {[dict get $segment edge] < [lindex [lsort -real [lmap edge $edges {dict get $edge time}]] $clock] + [flop::settling 0.3]} {
+            error "the clear comes before Q settles from the capture"
+        }
+        incr clock
+    }
+}
+
+test "flop: the train check fails on an edge that captures another case" {
+    set flop $flopcases::flop
+    set cases [arcs::rising_edge::order $flop [arcs::rising_edge::cases $flop {kind rising_edge from CLK to Q}]]
+    set train [arcs::rising_edge::train $flop $cases 0.0186 0.001 1e-9]
+    set segments [dict get $train segments]
+    set first [dict get [lindex $segments 0] case]
+    lset segments 0 [dict replace [lindex $segments 0] case [dict get [lindex $segments 2] case]]
+    lset segments 2 [dict replace [lindex $segments 2] case $first]
+    dict set train segments $segments
+    fails {data at the edge is} {flopcases::check_train $flop $train 1e-9}
 }

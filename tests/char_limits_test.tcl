@@ -77,7 +77,8 @@ test "log: a cell's wall time spans its first start and last end in either order
             dict set results $id [dict create transients 7 cpu 1.0 wall 1.0 log $id.log \
                 started [lindex $times 0] ended [lindex $times 1] job [dict create cell x]]
         }
-        set line [lindex [log_lines typ [list $description] $results {}] end]
-        same "summary x typ: 14 transients, 2 decks, 2.00 s CPU, 3.00 s wall" $line "summary for $order"
+        set lines [log_lines typ [list $description] $results {}]
+        same "summary x typ: 14 transients, 2 decks, 2.00 s CPU, 3.00 s wall" [lindex $lines end-1] "summary for $order"
+        same "corner typ: 14 transients, 2 decks, 2.00 s CPU" [lindex $lines end] "corner total for $order"
     }
 }

@@ -27,17 +27,61 @@ proc arcs::clear::cases {description arc} {
     }]
 }
 
-proc arcs::clear::window {description case slew} {
-    set heaviest [lindex $library::loads end]
+# The sources and measured segments of one deck: each case stores a one with
+# a clock pulse, or with the clock kept high, and then clears it with the
+# slew under test. The clear is released and the clock lowered before the
+# next case.
+proc arcs::clear::train {description cases slew load} {
+    set sharp [flop::sharp]
     set ramp [expr {$slew * 1e-9 / 0.6}]
-    set prepared [flop::prepare $description [dict get $case data] $heaviest [dict get $case clock]]
-    set edge [dict get $prepared ready]
-    set stop [expr {$edge + $ramp + [flop::settling $heaviest]}]
-    set step $flop::step
-    return [dict create prepared $prepared edge $edge ramp $ramp stop $stop step $step]
+    set settle [flop::settling $load]
+    lassign [flop::clear $description] clear active
+    set clock [flop::clock $description]
+    set gap [expr {$flop::clock_up - $flop::release}]
+
+    set data [dict get [lindex $cases 0] data]
+    set levels [dict create]
+    foreach pin [cell::inputs $description] {
+        if {$pin eq $clear} {
+            dict set levels $pin $active
+        } elseif {$pin eq $clock} {
+            dict set levels $pin 0
+        } else {
+            dict set levels $pin [dict get $data $pin]
+        }
+    }
+    set ramps [list [list $clear $flop::release $sharp [expr {!$active}]]]
+    set time $flop::clock_up
+    set segments {}
+    foreach case $cases {
+        lappend ramps {*}[flop::change $data [dict get $case data] [expr {$time - $gap}]]
+        set data [dict get $case data]
+
+        # Store a one and wait for the output
+        lappend ramps [list $clock $time $sharp 1]
+        if {![dict get $case clock]} {
+            lappend ramps [list $clock [expr {$time + $flop::clock_high}] $sharp 0]
+        }
+        set edge [expr {$time + max($flop::clock_high + $flop::pause, $settle)}]
+
+        # Clear it
+        set stop [expr {$edge + $ramp + $settle}]
+        lappend ramps [list $clear $edge $ramp [expr {[dict get $case input] eq "rise"}]]
+        lappend segments [dict create case $case point c[dict get $case clock] edge $edge stop $stop]
+
+        # Lower the clock and release the clear
+        set release $stop
+        if {[dict get $case clock]} {
+            lappend ramps [list $clock $stop $sharp 0]
+            set release [expr {$stop + $sharp + $flop::pause}]
+        }
+        lappend ramps [list $clear $release $sharp [expr {!$active}]]
+        set time [expr {$release + $sharp + $gap}]
+    }
+    return [dict create levels $levels ramps $ramps segments $segments stop [dict get [lindex $segments end] stop]]
 }
 
-# One deck per clock level and clear slew, looping over the loads
+# One deck per clear slew and load, with both clock levels as points
 proc arcs::clear::jobs {context arc} {
     variable measures
     set description [dict get $context cell]
@@ -46,44 +90,40 @@ proc arcs::clear::jobs {context arc} {
     set vdd [dict get $corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
-    set clock [flop::clock $description]
-    set points [lmap load $library::loads {deck::number [expr {$load * 1e-12}]}]
-    set loads [lmap output [cell::outputs $description] {
-        string cat "cload_[deck::node $output] [deck::node $output] 0 [lindex $points 0]"
-    }]
+    set cases [cases $description $arc]
 
     set jobs {}
-    foreach case [cases $description $arc] {
-        set input [dict get $case input]
-        set output [dict get $case output]
-        set index 0
-        foreach slew [library::pin_axis $description $from] {
-            set window [window $description $case $slew]
-            dict with window {}
-
-            # Store a one, then clear it
-            set all [dict get $prepared ramps]
-            lappend all [list $from $edge $ramp [expr {$input eq "rise"}]]
-            set sources [flop::sources $description $vdd [dict get $prepared levels] $all]
-
-            set control [list "foreach load [join $points]" \
-                "alter cload_[deck::node $to] \$load" \
-                "tran [deck::number [expr {$step / 10}]] [deck::number $stop] 0 [deck::number $step]" \
-                "echo point \$load" \
-                {*}[arcs::measure_lines $from $input $to $output $edge $stop $vdd] \
-                "destroy all" \
-                end]
-            set level "$clock=[dict get $case clock]"
-            set spec [dict create title "$from to $to, $output, $level, slew $slew ns" corner $corner \
-                netlist [dict get $context netlist] cell $description \
+    set index 0
+    foreach slew [library::pin_axis $description $from] {
+        set column 0
+        foreach load $library::loads {
+            set farads [deck::number [expr {$load * 1e-12}]]
+            set loads [lmap output [cell::outputs $description] {
+                string cat "cload_[deck::node $output] [deck::node $output] 0 $farads"
+            }]
+            set train [train $description $cases $slew $load]
+            set sources [flop::sources $description $vdd [dict get $train levels] [dict get $train ramps]]
+            set stop [dict get $train stop]
+            set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]"]
+            set points {}
+            foreach segment [dict get $train segments] {
+                set case [dict get $segment case]
+                set point [dict get $segment point]
+                lappend points $point
+                lappend control "echo point $point" {*}[arcs::measure_lines $from [dict get $case input] \
+                    $to [dict get $case output] [dict get $segment edge] [dict get $segment stop] $vdd]
+            }
+            set spec [dict create title "$from to $to, slew $slew ns, load $load pF" corner $corner \
+                netlist [dict get $context netlist] cell $description options $flop::options \
                 sources $sources loads $loads control $control]
             lappend jobs [dict create \
-                id "[dict get $context prefix].$from-$to.$output.c[dict get $case clock].s$index" \
-                label "$name $from>$to $output $level slew $slew" \
-                deck [deck::text $spec] points $points measures $measures transients [llength $points] \
-                case $case slew $index edge $edge stop $stop]
-            incr index
+                id "[dict get $context prefix].$from-$to.s$index.l$column" \
+                label "$name $from>$to slew $slew load $load" \
+                deck [deck::text $spec] points $points measures $measures transients 1 \
+                segments [dict get $train segments] slew $index load $column]
+            incr column
         }
+        incr index
     }
     return $jobs
 }
@@ -97,26 +137,25 @@ proc arcs::clear::collect {context arc results} {
     set clock [flop::clock $description]
     set slews [library::pin_axis $description $from]
     set loads $library::loads
-    set points [lmap load $loads {deck::number [expr {$load * 1e-12}]}]
     set count [llength $slews]
 
-    # Gather the tables of each clock level
+    # Gather the points of each clock level
     set measured [dict create]
     foreach id [dict keys $results] {
         if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
             continue
         }
         set job [dict get $results $id job]
-        set case [dict get $job case]
         set values [dict get $results $id values]
         set slew [lindex $slews [dict get $job slew]]
-        set row {}
-        foreach key $points load $loads {
+        set load [lindex $loads [dict get $job load]]
+        foreach segment [dict get $job segments] {
+            set case [dict get $segment case]
             set what "$name $from>$to $clock=[dict get $case clock] slew $slew load $load"
-            lappend row [arcs::point [dict get $values $key] [dict get $case output] [dict get $job edge] \
-                [dict get $job stop] $load $vdd $what]
+            set point [arcs::point [dict get $values [dict get $segment point]] [dict get $case output] \
+                [dict get $segment edge] [dict get $segment stop] $load $vdd $what]
+            dict set measured $case [dict get $job slew] [dict get $job load] $point
         }
-        dict set measured $case [dict get $job slew] $row
     }
     if {[dict size $measured] != 2} {
         error "$name $from>$to: [dict size $measured] of 2 clock levels were measured"
@@ -125,18 +164,19 @@ proc arcs::clear::collect {context arc results} {
     set contributions {}
     set gathered [dict create delay {} slew {} energy {}]
     set slowest ""
-    dict for {case rows} $measured {
-        if {[dict size $rows] != $count} {
-            error "$name $from>$to: [dict size $rows] of $count slews were measured"
+    dict for {case points} $measured {
+        set found [llength [concat {*}[lmap i [dict keys $points] {dict keys [dict get $points $i]}]]]
+        if {$found != $count * [llength $loads]} {
+            error "$name $from>$to: $found of [expr {$count * [llength $loads]}] points were measured with $clock=[dict get $case clock]"
         }
         foreach key {delay slew energy} {
-            dict lappend gathered $key [tables::build $count [llength $loads] [list apply {{rows key i j} {
-                dict get [lindex [dict get $rows $i] $j] $key
-            }} $rows $key]]
+            dict lappend gathered $key [tables::build $count [llength $loads] [list apply {{points key i j} {
+                dict get $points $i $j $key
+            }} $points $key]]
         }
         set input [dict get $case input]
         set output [dict get $case output]
-        set first [lindex [dict get $rows 0] 0]
+        set first [dict get $points 0 0]
         lappend contributions [list capacitance $from $input [dict get $first capacitance]]
         if {$slowest eq "" || [dict get $first delay] > [lindex $slowest 1]} {
             set slowest [list "$clock=[dict get $case clock]" [dict get $first delay]]

@@ -40,15 +40,36 @@ proc arcs::hidden::when {description stored} {
     return [function::condition $levels]
 }
 
-proc arcs::hidden::window {description case slew} {
+# Times (s) of one deck: after the preparation, the pin moves away and back
+# at each slew in turn, and every move has the load's settling time. Unless
+# the pin is the clock, a clock pulse that stores the same level comes before
+# each slew after the first, because the first data move after a clock cycle
+# cost 2 fJ more than the next ones, by charge sharing in the evaluation stack.
+proc arcs::hidden::train {description pin case slews} {
     set load [lindex $library::loads 0]
-    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set settle [flop::settling $load]
+    set sharp [flop::sharp]
+    set clock [flop::clock $description]
     set prepared [flop::prepare $description [dict get $case data] $load]
-    set away [dict get $prepared ready]
-    set back [expr {$away + $ramp + [flop::settling $load]}]
-    set stop [expr {$back + $ramp + [flop::settling $load]}]
-    set step $flop::step
-    return [dict create prepared $prepared away $away back $back ramp $ramp stop $stop step $step]
+    set time [dict get $prepared ready]
+    set pulses {}
+    set windows {}
+    set index 0
+    foreach slew $slews {
+        if {$index && $pin ne $clock} {
+            set rise [expr {$time + $flop::pause}]
+            set fall [expr {$rise + $sharp + $flop::clock_high}]
+            lappend pulses [list $clock $rise $sharp 1] [list $clock $fall $sharp 0]
+            set time [expr {$fall + $sharp + $flop::pause}]
+        }
+        set ramp [expr {$slew * 1e-9 / 0.6}]
+        set back [expr {$time + $ramp + $settle}]
+        set stop [expr {$back + $ramp + $settle}]
+        lappend windows [dict create slew $index ramp $ramp away $time back $back stop $stop]
+        set time $stop
+        incr index
+    }
+    return [dict create prepared $prepared pulses $pulses windows $windows stop $time]
 }
 
 proc arcs::hidden::measure_lines {description pin away back stop} {
@@ -118,13 +139,14 @@ proc arcs::hidden::reference {description pin vdd load prepared} {
     return $lines
 }
 
-# One deck per case and slew, with a single transient
+# One deck per case, with every slew in one transient
 proc arcs::hidden::jobs {context arc} {
     set description [dict get $context cell]
     set name [dict get $description name]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
     set pin [dict get $arc from]
+    set slews [library::pin_axis $description $pin]
     set load [deck::number [expr {[lindex $library::loads 0] * 1e-12}]]
     set loads [lmap output [cell::outputs $description] {
         string cat "cload_[deck::node $output] [deck::node $output] 0 $load"
@@ -134,31 +156,30 @@ proc arcs::hidden::jobs {context arc} {
     foreach case [cases $description $arc] {
         set when [when $description [dict get $case stored]]
         set rest [dict get $case rest]
-        set index 0
-        foreach slew [library::pin_axis $description $pin] {
-            set window [window $description $case $slew]
+        set train [train $description $pin $case $slews]
+        set prepared [dict get $train prepared]
+        set stop [dict get $train stop]
+
+        # Move the pin away from its rest level and back at each slew
+        set all [list {*}[dict get $prepared ramps] {*}[dict get $train pulses]]
+        set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]"]
+        set points {}
+        foreach window [dict get $train windows] {
             dict with window {}
-
-            # Move the pin away from its rest level and back
-            set all [dict get $prepared ramps]
             lappend all [list $pin $away $ramp [expr {!$rest}]] [list $pin $back $ramp $rest]
-            set sources [flop::sources $description $vdd [dict get $prepared levels] $all]
-
-            set control [list \
-                "tran [deck::number [expr {$step / 10}]] [deck::number $stop] 0 [deck::number $step]" \
-                "echo point 0" \
-                {*}[measure_lines $description $pin $away $back $stop]]
-            set spec [dict create title "$pin hidden power, $when, slew $slew ns" corner $corner \
-                netlist [dict get $context netlist] cell $description \
-                sources $sources loads $loads control $control \
-                extra [reference $description $pin $vdd $load $prepared]]
-            lappend jobs [dict create \
-                id "[dict get $context prefix].$pin.hidden.q[dict get $case stored].s$index" \
-                label "$name $pin hidden $when slew $slew" \
-                deck [deck::text $spec] points {0} measures [measures $description] transients 1 \
-                case $case slew $index away $away back $back stop $stop]
-            incr index
+            lappend points s$slew
+            lappend control "echo point s$slew" {*}[measure_lines $description $pin $away $back $stop]
         }
+        set sources [flop::sources $description $vdd [dict get $prepared levels] $all]
+        set spec [dict create title "$pin hidden power, $when" corner $corner \
+            netlist [dict get $context netlist] cell $description options $flop::options \
+            sources $sources loads $loads control $control \
+            extra [reference $description $pin $vdd $load $prepared]]
+        lappend jobs [dict create \
+            id "[dict get $context prefix].$pin.hidden.q[dict get $case stored]" \
+            label "$name $pin hidden $when" \
+            deck [deck::text $spec] points $points measures [measures $description] transients 1 \
+            case $case windows [dict get $train windows]]
     }
     return $jobs
 }
@@ -178,28 +199,31 @@ proc arcs::hidden::collect {context arc results} {
         }
         set job [dict get $results $id job]
         set case [dict get $job case]
-        set values [dict get $results $id values 0]
         set stored [dict get $case stored]
-        set what "$name $pin hidden [when $description $stored] slew [lindex $slews [dict get $job slew]]"
-        foreach output [cell::outputs $description] {
-            set rail [expr {[flop::output $description $output $stored] * $vdd}]
-            foreach phase {before away back} {
-                limits::settled "$what: $output $phase" [dict get $values v${phase}_[deck::node $output]] $rail $vdd
-            }
-        }
         set away [dict get $case away]
         set back [expr {$away eq "rise" ? "fall" : "rise"}]
-        set spans [dict create away [expr {[dict get $job back] - [dict get $job away]}] \
-            back [expr {[dict get $job stop] - [dict get $job back]}]]
-        set point [dict create]
-        foreach phase {away back} edge [list $away $back] {
-            set span [dict get $spans $phase]
-            set supply [expr {[dict get $values q$phase] - [dict get $values r$phase]}]
-            set energy [expr {-$vdd * $supply * 1e12}]
-            set charge [expr {[dict get $values c$phase] - [dict get $values j$phase] * $span}]
-            dict set point $edge [dict create energy $energy capacitance [expr {abs($charge) / $vdd * 1e12}]]
+        foreach window [dict get $job windows] {
+            set index [dict get $window slew]
+            set values [dict get $results $id values s$index]
+            set what "$name $pin hidden [when $description $stored] slew [lindex $slews $index]"
+            foreach output [cell::outputs $description] {
+                set rail [expr {[flop::output $description $output $stored] * $vdd}]
+                foreach phase {before away back} {
+                    limits::settled "$what: $output $phase" [dict get $values v${phase}_[deck::node $output]] $rail $vdd
+                }
+            }
+            set spans [dict create away [expr {[dict get $window back] - [dict get $window away]}] \
+                back [expr {[dict get $window stop] - [dict get $window back]}]]
+            set point [dict create]
+            foreach phase {away back} edge [list $away $back] {
+                set span [dict get $spans $phase]
+                set supply [expr {[dict get $values q$phase] - [dict get $values r$phase]}]
+                set energy [expr {-$vdd * $supply * 1e12}]
+                set charge [expr {[dict get $values c$phase] - [dict get $values j$phase] * $span}]
+                dict set point $edge [dict create energy $energy capacitance [expr {abs($charge) / $vdd * 1e12}]]
+            }
+            dict set measured $case $index $point
         }
-        dict set measured $case [dict get $job slew] $point
     }
 
     # One internal power group for each stored level

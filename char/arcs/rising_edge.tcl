@@ -4,11 +4,12 @@ namespace eval arcs::rising_edge {
     variable measures {delay slew qsupply isupply qinput iinput vstart vfinal}
     # Data settles this long (s) before the measured clock edge
     variable setup 1e-9
+    # The clock is low at least this long (s) before a measured edge. After
+    # 1.5 ns the fall delay at ss was 5.5 ps shorter than after 2.5 ns or more.
+    variable low 3e-9
 }
 
-# One case per output edge and data state that stores the edge's end level.
-# The preparation stores the other level from the same state with one data
-# pin flipped, so the measured edge captures a change.
+# One case per output edge and data state that stores the edge's end level
 proc arcs::rising_edge::cases {description arc} {
     set from [dict get $arc from]
     set to [dict get $arc to]
@@ -22,30 +23,109 @@ proc arcs::rising_edge::cases {description arc} {
         error "arc $from to $to: $to is no output"
     }
     set found {}
+    set number 0
     foreach edge {rise fall} {
         set stored [expr {[flop::output $description $to 1] == ($edge eq "rise")}]
         foreach state [flop::states $description $stored] {
-            lappend found [dict create side $state prior [flop::prior $description $state] output $edge stored $stored]
+            lappend found [dict create number $number side $state output $edge stored $stored]
+            incr number
         }
     }
     return $found
 }
 
-# Times (s) of one deck. Every load of the deck shares them, so the
-# preparation and the end wait for the heaviest load to settle.
-proc arcs::rising_edge::window {description case slew setup} {
-    set heaviest [lindex $library::loads end]
-    set ramp [expr {$slew * 1e-9 / 0.6}]
-    set prepared [flop::prepare $description [dict get $case prior] $heaviest]
-    set data [dict get $prepared ready]
-    set edge [expr {$data + $setup}]
-    set stop [expr {$edge + $ramp + [flop::settling $heaviest]}]
-    return [dict create prepared $prepared data $data edge $edge ramp $ramp stop $stop step $flop::step]
+# Order the cases so that each follows the capture of its prior state (one
+# data pin flipped) wherever it can. Each case's data then moves from the same
+# state as in a run of its own, which matters for the floating nodes of the
+# evaluation stack: a train in which several pins moved at once gave a
+# fall delay 5 ps shorter at ss.
+proc arcs::rising_edge::order {description cases} {
+    set remaining $cases
+    set ordered {}
+    set last ""
+    while {[llength $remaining]} {
+        set at 0
+        foreach case $remaining {
+            if {[flop::prior $description [dict get $case side]] eq $last} {
+                break
+            }
+            incr at
+        }
+        if {$at == [llength $remaining]} {
+            set at 0
+        }
+        set case [lindex $remaining $at]
+        lappend ordered $case
+        set remaining [lreplace $remaining $at $at]
+        set last [dict get $case side]
+    }
+    return $ordered
 }
 
-# The deck of one case and clock slew, which loops over the loads. The data
-# moves the setup time (s) before the clock edge starts.
-proc arcs::rising_edge::job {context arc case number slew index {setup ""}} {
+# The sources and measured segments of one deck: every case in turn, with the
+# clock slew under test and one load (pF). The data moves the setup time
+# before each clock edge. Where the case before did not capture the prior
+# state of the next, a capture of that prior state comes first, also before
+# the first case. Each edge has its load's settling time before the clock
+# falls.
+proc arcs::rising_edge::train {description cases slew load setup} {
+    set sharp [flop::sharp]
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set settle [flop::settling $load]
+    lassign [flop::clear $description] clear active
+    set clock [flop::clock $description]
+
+    set data [flop::prior $description [dict get [lindex $cases 0] side]]
+    set levels [dict create]
+    foreach pin [cell::inputs $description] {
+        if {$pin eq $clear} {
+            dict set levels $pin $active
+        } elseif {$pin eq $clock} {
+            dict set levels $pin 0
+        } else {
+            dict set levels $pin [dict get $data $pin]
+        }
+    }
+    set ramps [list [list $clear $flop::release $sharp [expr {!$active}]]]
+    set captured ""
+    set low [expr {max($arcs::rising_edge::low - $setup, $flop::pause)}]
+    set fallen [expr {$flop::clock_up - $flop::pause}]
+    set segments {}
+    foreach case $cases {
+        set side [dict get $case side]
+
+        # Capture the prior state first where the case before did not
+        set prior [flop::prior $description $side]
+        if {$captured ne $prior} {
+            set time [expr {$fallen + $flop::pause}]
+            lappend ramps {*}[flop::change $data $prior $time]
+            set data $prior
+            set rise [expr {$time + $setup}]
+            set fall [expr {$rise + $sharp + max($flop::clock_high, $settle)}]
+            lappend ramps [list $clock $rise $sharp 1] [list $clock $fall $sharp 0]
+            set fallen [expr {$fall + $sharp}]
+        }
+
+        # Set the data up and raise the clock
+        set time [expr {$fallen + $low}]
+        lappend ramps {*}[flop::change $data $side $time]
+        set data $side
+        set edge [expr {$time + $setup}]
+        set stop [expr {$edge + $ramp + $settle}]
+        lappend ramps [list $clock $edge $ramp 1]
+        lappend segments [dict create case $case point c[dict get $case number] edge $edge stop $stop]
+        set captured $side
+
+        # Lower the clock once the output has settled
+        set fall [expr {max($stop, $edge + $ramp + $flop::clock_high)}]
+        lappend ramps [list $clock $fall $sharp 0]
+        set fallen [expr {$fall + $sharp}]
+    }
+    return [dict create levels $levels ramps $ramps segments $segments stop [dict get [lindex $segments end] stop]]
+}
+
+# The deck of one clock slew and load, with every case as one point
+proc arcs::rising_edge::job {context arc slew index load column {setup ""}} {
     variable measures
     if {$setup eq ""} {
         set setup $arcs::rising_edge::setup
@@ -56,49 +136,45 @@ proc arcs::rising_edge::job {context arc case number slew index {setup ""}} {
     set vdd [dict get $corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
-    set output [dict get $case output]
-    set side [flop::label [dict get $case side]]
-    set points [lmap load $library::loads {deck::number [expr {$load * 1e-12}]}]
+    set farads [deck::number [expr {$load * 1e-12}]]
     set loads [lmap pin [cell::outputs $description] {
-        string cat "cload_[deck::node $pin] [deck::node $pin] 0 [lindex $points 0]"
+        string cat "cload_[deck::node $pin] [deck::node $pin] 0 $farads"
     }]
-    set window [window $description $case $slew $setup]
-    dict with window {}
+    set cases [order $description [cases $description $arc]]
+    set train [train $description $cases $slew $load $setup]
+    set sources [flop::sources $description $vdd [dict get $train levels] [dict get $train ramps]]
+    set stop [dict get $train stop]
 
-    # Store the other level, set the data up and raise the clock
-    set all [dict get $prepared ramps]
-    lappend all {*}[flop::change [dict get $case prior] [dict get $case side] $data]
-    lappend all [list $from $edge $ramp 1]
-    set sources [flop::sources $description $vdd [dict get $prepared levels] $all]
-
-    set control [list "foreach load [join $points]" \
-        "alter cload_[deck::node $to] \$load" \
-        "tran [deck::number [expr {$step / 10}]] [deck::number $stop] 0 [deck::number $step]" \
-        "echo point \$load" \
-        {*}[arcs::measure_lines $from rise $to $output $edge $stop $vdd] \
-        "destroy all" \
-        end]
-    set spec [dict create title "$from to $to, $output, $side, slew $slew ns" corner $corner \
-        netlist [dict get $context netlist] cell $description \
+    set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]"]
+    set points {}
+    foreach segment [dict get $train segments] {
+        set case [dict get $segment case]
+        set point [dict get $segment point]
+        lappend points $point
+        lappend control "echo point $point" \
+            {*}[arcs::measure_lines $from rise $to [dict get $case output] [dict get $segment edge] [dict get $segment stop] $vdd]
+    }
+    set spec [dict create title "$from to $to, slew $slew ns, load $load pF" corner $corner \
+        netlist [dict get $context netlist] cell $description options $flop::options \
         sources $sources loads $loads control $control]
     return [dict create \
-        id "[dict get $context prefix].$from-$to.$output.c$number.s$index" \
-        label "$name $from>$to $output $side slew $slew" \
-        deck [deck::text $spec] points $points measures $measures transients [llength $points] \
-        case $case slew $index edge $edge stop $stop]
+        id "[dict get $context prefix].$from-$to.s$index.l$column" \
+        label "$name $from>$to slew $slew load $load" \
+        deck [deck::text $spec] points $points measures $measures transients 1 \
+        segments [dict get $train segments] slew $index load $column]
 }
 
 proc arcs::rising_edge::jobs {context arc} {
     set description [dict get $context cell]
     set jobs {}
-    set number 0
-    foreach case [cases $description $arc] {
-        set index 0
-        foreach slew [library::pin_axis $description [dict get $arc from]] {
-            lappend jobs [job $context $arc $case $number $slew $index]
-            incr index
+    set index 0
+    foreach slew [library::pin_axis $description [dict get $arc from]] {
+        set column 0
+        foreach load $library::loads {
+            lappend jobs [job $context $arc $slew $index $load $column]
+            incr column
         }
-        incr number
+        incr index
     }
     return $jobs
 }
@@ -111,47 +187,48 @@ proc arcs::rising_edge::collect {context arc results} {
     set to [dict get $arc to]
     set slews [library::pin_axis $description $from]
     set loads $library::loads
-    set points [lmap load $loads {deck::number [expr {$load * 1e-12}]}]
 
-    # Gather the rows of each case
+    # Gather the points of each case
     set measured [dict create]
     foreach id [dict keys $results] {
         if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
             continue
         }
         set job [dict get $results $id job]
-        set case [dict get $job case]
         set values [dict get $results $id values]
         set slew [lindex $slews [dict get $job slew]]
-        set row {}
-        foreach key $points load $loads {
+        set load [lindex $loads [dict get $job load]]
+        foreach segment [dict get $job segments] {
+            set case [dict get $segment case]
             set what "$name $from>$to [flop::label [dict get $case side]] [dict get $case output] slew $slew load $load"
-            lappend row [arcs::point [dict get $values $key] [dict get $case output] [dict get $job edge] \
-                [dict get $job stop] $load $vdd $what]
+            set point [arcs::point [dict get $values [dict get $segment point]] [dict get $case output] \
+                [dict get $segment edge] [dict get $segment stop] $load $vdd $what]
+            dict set measured $case [dict get $job slew] [dict get $job load] $point
         }
-        dict set measured $case [dict get $job slew] $row
     }
 
     # Keep the slowest data state for timing and the mean for energy
     set contributions {}
     set tables [dict create]
-    set count [llength $slews]
+    set rows [llength $slews]
+    set columns [llength $loads]
     foreach edge {rise fall} {
         set gathered [dict create delay {} slew {} energy {}]
         set slowest ""
-        dict for {case rows} $measured {
+        dict for {case points} $measured {
             if {[dict get $case output] ne $edge} {
                 continue
             }
-            if {[dict size $rows] != $count} {
-                error "$name $from>$to: [dict size $rows] of $count slews were measured"
+            set count [llength [concat {*}[lmap i [dict keys $points] {dict keys [dict get $points $i]}]]]
+            if {$count != $rows * $columns} {
+                error "$name $from>$to: $count of [expr {$rows * $columns}] points were measured for [flop::label [dict get $case side]]"
             }
             foreach key {delay slew energy} {
-                dict lappend gathered $key [tables::build $count [llength $loads] [list apply {{rows key i j} {
-                    dict get [lindex [dict get $rows $i] $j] $key
-                }} $rows $key]]
+                dict lappend gathered $key [tables::build $rows $columns [list apply {{points key i j} {
+                    dict get $points $i $j $key
+                }} $points $key]]
             }
-            set first [lindex [dict get $rows 0] 0]
+            set first [dict get $points 0 0]
             lappend contributions [list capacitance $from rise [dict get $first capacitance]]
             if {$slowest eq "" || [dict get $first delay] > [lindex $slowest 1]} {
                 set slowest [list [flop::label [dict get $case side]] [dict get $first delay]]

@@ -35,6 +35,19 @@ make test    # unit tests, full build, signoff run
 `verilog/` must equal the rebuilt ones, and `make views` copies the rebuilt ones over
 them.
 
+CI runs `.ci/run`, which installs what it needs and calls `make test`, then prints the
+open items, the characterisation and bench CPU minutes and the minutes of each stage. CI
+must pass on a machine with two cores within 110 minutes. To measure that figure, run the
+whole CI on a clean clone pinned to two cores:
+
+```
+rm -rf ../ci-check && git clone -q . ../ci-check && cd ../ci-check
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+```
+
+The characteriser and `make` take their worker count from `nproc`, which follows the
+`taskset` mask.
+
 ## Tools
 
 | Tool | Used for |

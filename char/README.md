@@ -90,7 +90,7 @@ Every input needs a `hidden` arc or another arc that measures its capacitance. S
 
 ## Measurements
 
-Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. One deck covers one input slew, and a control loop steps through the seven loads. The table entries are as follows.
+Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. For a combinational arc, one deck covers one input slew, and a control loop steps through the seven loads. The table entries are as follows.
 
 | entry | measurement |
 |---|---|
@@ -113,21 +113,25 @@ The run stops with an error, and writes no new library, when ngspice reports an 
 
 ## Flip-flop measurements
 
-Each run of a flip-flop starts with the clear asserted. The clear is released at 0.2 ns, and a clock pulse from 0.5 ns to 1.5 ns stores the level that the run needs. When that pulse moves an output, the measured edge waits until the output has settled with the heaviest load of the deck (3 ns plus 40 ns per pF after the pulse). Edges of this preparation, and data edges, use the first index slew.
+A flip-flop's clock and clear arcs are measured in edge trains. One deck covers one input slew and one load, and a single transient steps through every case of the arc in turn, so each case costs one edge rather than a whole run with its own preparation. Each deck starts with the clear asserted and releases it at 0.2 ns. Each case's measured window runs from its edge until the output has settled with the deck's load (3 ns plus 40 ns per pF after the input ramp), and the next case starts after that window. Edges of the preparation, data edges and the clock fall after a window use the first index slew.
 
 | arc | cases, of which timing takes the slowest and energy the mean |
 |---|---|
-| clock to output | every data state that stores the new level, after a pulse that stored the other level from the same state with one data pin flipped. The data moves 1 ns before the measured clock edge. For the multiplexed flip-flop these are four states for each edge, both select levels with both levels of the unselected input |
-| clear | the clock low after a stored one, and the clock high after it |
-| hidden | the pin moves away from its rest level, and back 3 ns after that ramp, with each stored level that it leaves alone. Data pins move with the clock low, and the clock moves with data that stores the level already held |
+| clock to output | every data state that stores the new level. Cases of both output edges take turns, so each edge captures a change from the level stored by the edge before. Where the next case would find its own level stored already, a capture from that case's prior state (one data pin flipped) comes first. The data moves 1 ns before the measured clock edge, the clock stays high until the window ends, and it is low for at least 3 ns before each measured edge, because after 1.5 ns the fall delay at ss was 5.5 ps shorter. For the multiplexed flip-flop these are four states for each edge, both select levels with both levels of the unselected input |
+| clear | a one is stored with a clock pulse and cleared with the clock low, then stored again with the clock kept high and cleared |
+| hidden | the pin moves away from its rest level, and back 3 ns after that ramp, with each stored level that it leaves alone. One deck covers one stored level and takes every slew in turn after a single preparation. Data pins move with the clock low, and the clock moves with data that stores the level already held |
 
-Leakage is measured for every input state with each stored level that the clear allows (48 states for the multiplexed flip-flop). A transient stores the level and sets the inputs, and 3 ns after the last edge it records every net of the subckt. An operating point with those voltages as `.nodeset` then gives the leakage, so the latches keep their state while floating nodes reach their DC level. The current at the end of the transient alone can be 50 times too high, because nodes that the last edges pushed below ground recover only through leakage. The `when` conditions name the output, for example `D0&!D1&!S&!CLK&RESET_B&Q`.
+Hidden-pin energies of a few fJ depend on the history of floating nodes, so they differ from those of a deck of their own by up to 0.55 fJ (the S fall with Q high at ss).
 
-The longest transient step of these runs is 10 ps at every slew, because the step control resolves the edges and shorter steps mostly lengthen the quiet preparation.
+A unit test compares one train with separate single-edge decks run with the former settings (reltol 1e-5, 10 ps steps, preparation for the heaviest load) on the extracted netlist at ss, and requires the delays to agree within 1% or 1 ps and the energies within 1%.
+
+Leakage is measured for every input state with each stored level that the clear allows (48 states for the multiplexed flip-flop). One transient for each stored level and clock level stores the level and then steps through every input state of that group, holding each for 3 ns, at whose end it records every net of the subckt. An operating point with those voltages as `.nodeset` then gives the leakage, so the latches keep their state while floating nodes reach their DC level. The current at the end of the transient alone can be 50 times too high, because nodes that the last edges pushed below ground recover only through leakage. The `when` conditions name the output, for example `D0&!D1&!S&!CLK&RESET_B&Q`.
+
+The longest transient step of these runs is 50 ps at every slew, because the step control resolves the edges. Every flip-flop deck runs with `method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17`, and combinational decks with a reltol of 1e-5.
 
 ## Log
 
-`char.log` has one line per deck and one summary line per cell with its transient count, deck count, CPU seconds (from the shell's `times`) and wall seconds. The summary also names the worst leakage state and, for a flip-flop, the slowest case of each clock and clear arc at the first table point.
+`char.log` has one line per deck, one summary line per cell with its transient count, deck count, CPU seconds (from the shell's `times`) and wall seconds, and a last line with the corner's totals. A train counts as one transient. The summary also names the worst leakage state and, for a flip-flop, the slowest case of each clock and clear arc at the first table point.
 
 ## Verilog
 
@@ -139,4 +143,4 @@ A cell with an `ff` group gets a state register, which an `always` block sets fr
 
 An arc kind is a file `arcs/KIND.tcl` with the namespace `arcs::KIND` and two procedures. `jobs` returns the decks for one arc, and `collect` turns their results into Liberty groups and input capacitances. A job can carry a `next` command that is called with its results and returns more jobs, which a search (setup, hold, recovery or removal) can use. The contract is described at the top of `arcs.tcl`.
 
-For a flip-flop, `flop.tcl` gives the data states that store a level, the preparation ramps and the source lines. A constraint arc can build its decks from `arcs::rising_edge::job` with a shorter setup time, and step that time from `next` until the capture fails. A search must stop after a fixed number of steps.
+For a flip-flop, `flop.tcl` gives the data states that store a level, the preparation ramps and the source lines. A constraint arc can build its trains from `arcs::rising_edge::train` with a shorter setup time, and step that time from `next` until the capture fails. A search must stop after a fixed number of steps.
