@@ -57,7 +57,7 @@ module regcells_mxdfr_1 (Q, D0, D1, S, CLK, RESET_B);
 
 	specify
 		(posedge CLK => (Q : (((S & D1)) | ((~(S) & D0))))) = (0.593, 0.348);
-		(negedge RESET_B => (Q : 1'b0)) = (0.260, 0.260);
+		(negedge RESET_B => (Q : 1'b0)) = (0.259, 0.259);
 	endspecify
 endmodule
 `endcelldefine
