@@ -4,7 +4,9 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell regcells_mxdfr_1
     variable runs 0
+    variable cpu 0.0
     variable started [clock milliseconds]
+    variable script {cd "$1" || exit 97; log=$2; shift 2; "$@" >"$log" 2>&1; status=$?; times; exit $status}
     # Lines that void a run, in any case
     variable trouble {
         {^\s*error}
@@ -198,21 +200,28 @@ proc bench::simulator {} {
     return ngspice
 }
 
-# Run one deck in its folder
+# Run one deck in its folder.
+# ngspice runs under a shell whose "times" gives the CPU time of its children.
 proc bench::simulate {folder name deck} {
     variable trouble
     variable runs
+    variable script
+    variable cpu
     incr runs
     writefile [file join $folder $name.sp] $deck
     set log [file join $folder $name.log]
     set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec {*}[simulator] -b $name.sp >& $log} message]
-    cd $here
+    set failed [catch {exec sh -c $script sh $folder $name.log {*}[simulator] -b $name.sp} times options]
+    if {![catch {child_cpu $times} seconds]} {
+        set cpu [expr {$cpu + $seconds}]
+    }
     set output [expr {[file exists $log] ? [readfile $log] : ""}]
     if {$failed} {
-        error "ngspice failed on $name.sp in $folder: $message"
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            error "ngspice failed on $name.sp in $folder with exit status [lindex $status 2]"
+        }
+        error "ngspice failed on $name.sp in $folder: [lindex [split $times \n] end]"
     }
     foreach line [split $output \n] {
         foreach pattern $trouble {
@@ -222,6 +231,19 @@ proc bench::simulate {folder name deck} {
         }
     }
     return $output
+}
+
+# Read the CPU seconds of the children from the shell's "times"
+proc bench::child_cpu {text} {
+    set lines [lmap line [split $text \n] {
+        if {![regexp {^\s*[0-9]+m[0-9.]+s\s+[0-9]+m[0-9.]+s\s*$} $line]} continue
+        set line
+    }]
+    if {[llength $lines] < 2} {
+        error "cannot read the CPU time from \"$text\""
+    }
+    regexp {([0-9]+)m([0-9.]+)s\s+([0-9]+)m([0-9.]+)s} [lindex $lines 1] -> user_minutes user_seconds system_minutes system_seconds
+    return [expr {60 * ($user_minutes + $system_minutes) + $user_seconds + $system_seconds}]
 }
 
 # Read named values, each printed once
@@ -384,14 +406,22 @@ proc bench::pwl {name nodes level ramps} {
     return "$name $nodes pwl([join $points])"
 }
 
+# Sum up the runs, their CPU time and the wall time
+proc bench::usage {name} {
+    variable runs
+    variable cpu
+    variable started
+    return [format "%s: %d ngspice runs, %.1f s CPU, %.1f s wall" $name $runs $cpu \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
 # Run a bench, exiting with 1 on any error
 proc bench::main {name script} {
-    variable runs
-    variable started
     if {[catch {uplevel #0 $script} message]} {
         puts stderr "$name: $message"
+        say [usage $name]
         exit 1
     }
-    say [format "%s: %d ngspice runs in %.1f s" $name $runs [expr {([clock milliseconds] - $started) / 1000.0}]]
+    say [usage $name]
     exit 0
 }
