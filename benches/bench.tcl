@@ -274,24 +274,126 @@ proc bench::values {output names} {
 }
 
 # Search the latest captured arrival to 1 ps.
-# Both ends are simulated first, because a bracket that misses the answer
-# would otherwise return one of its ends as a result.
-proc bench::latest {probe early late} {
-    if {![{*}$probe $early]} {
-        error "data arriving $early ps after the edge is not captured, so the bracket $early to $late ps does not hold the answer"
+# Without a seed, both ends are simulated first, because a bracket that misses
+# the answer would otherwise return one of its ends as a result. With a seed,
+# the search gallops from there and simulates an end only when it gets there.
+proc bench::latest {probe early late {seed ""}} {
+    if {$seed ne ""} {
+        lassign [gallop $probe $seed $early $late] captured missed
+    } else {
+        if {![{*}$probe $early]} {
+            error [outside $early "not captured" $early $late]
+        }
+        if {[{*}$probe $late]} {
+            error [outside $late "still captured" $early $late]
+        }
+        set captured $early
+        set missed $late
     }
-    if {[{*}$probe $late]} {
-        error "data arriving $late ps after the edge is still captured, so the bracket $early to $late ps does not hold the answer"
-    }
-    while {$late - $early > 1} {
-        set middle [expr {($early + $late) / 2}]
+
+    # Halve the bracket
+    while {$missed - $captured > 1} {
+        set middle [expr {($captured + $missed) / 2}]
         if {[{*}$probe $middle]} {
-            set early $middle
+            set captured $middle
         } else {
-            set late $middle
+            set missed $middle
         }
     }
-    return $early
+    return $captured
+}
+
+proc bench::outside {arrival state early late} {
+    return "data arriving $arrival ps after the edge is $state, so the bracket $early to $late ps does not hold the answer"
+}
+
+# Step out from a seed by 8, 16, 32 ps and so on until the capture flips,
+# and return the captured and the missed arrival on either side of the flip
+proc bench::gallop {probe seed early late} {
+    if {![number $seed]} {
+        error "seed \"$seed\" is no number"
+    }
+    set seed [expr {min(max(round($seed), $early), $late)}]
+    set step 8
+
+    # Step later while captured
+    if {[{*}$probe $seed]} {
+        set captured $seed
+        while {$captured < $late} {
+            set next [expr {min($seed + $step, $late)}]
+            if {![{*}$probe $next]} {
+                return [list $captured $next]
+            }
+            set captured $next
+            set step [expr {2 * $step}]
+        }
+        error [outside $late "still captured" $early $late]
+    }
+
+    # Step earlier while missed
+    set missed $seed
+    while {$missed > $early} {
+        set next [expr {max($seed - $step, $early)}]
+        if {[{*}$probe $next]} {
+            return [list $next $missed]
+        }
+        set missed $next
+        set step [expr {2 * $step}]
+    }
+    error [outside $early "not captured" $early $late]
+}
+
+# Find the lowest latest capture over items, searching them in the given order.
+# The first is searched from the seed. Each other is simulated once at the
+# arrival where it would become the worst, and searched below that only when
+# it misses there. Ties go to the item listed first, as in bench::worst.
+# The report command is called with an item and a line about it.
+proc bench::lowest {probe items order seed early late {report ""}} {
+    variable recalled [dict create]
+    set indices {}
+    for {set index 0} {$index < [llength $items]} {incr index} {
+        lappend indices $index
+    }
+    if {![llength $items] || [lsort -integer $order] ne $indices} {
+        error "the search order \"$order\" does not list each of [llength $items] items once"
+    }
+    set worst ""
+    foreach index $order {
+        set item [lindex $items $index]
+        set recall [list bench::recall $probe $index $item]
+        if {$worst eq ""} {
+            tell $report $item [expr {$seed eq "" ? "search from $early to $late ps" : "search from $seed ps"}]
+            set latest [latest $recall $early $late $seed]
+        } else {
+            # Take over on a tie only from an item listed later
+            set limit [expr {$index < $worst ? $lowest + 1 : $lowest}]
+            tell $report $item "probe at $limit ps, where a miss makes it the worst"
+            if {[{*}$recall $limit]} {
+                tell $report $item "captured at $limit ps, so not the worst"
+                continue
+            }
+            set latest [latest $recall $early $limit [expr {$limit - 1}]]
+        }
+        tell $report $item "latest capture $latest ps"
+        set worst $index
+        set lowest $latest
+    }
+    return [list [lindex $items $worst] $lowest]
+}
+
+# Probe an item once at each arrival
+proc bench::recall {probe index item arrival} {
+    variable recalled
+    if {![dict exists $recalled $index $arrival]} {
+        dict set recalled $index $arrival [{*}$probe $item $arrival]
+    }
+    return [dict get $recalled $index $arrival]
+}
+
+proc bench::tell {report item text} {
+    if {$report ne ""} {
+        {*}$report $item $text
+    }
 }
 
 # Pick the worst of label and value pairs, the first of equals

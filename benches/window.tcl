@@ -26,6 +26,10 @@ namespace eval window {
     # Search bracket (ps after the CLK edge)
     variable early 0
     variable late 1000
+    # Seed of the first search (ps). This is the latest capture of data 1 with
+    # S 0 after a previous Q of 0 at the fastest CLK slew, as window found it
+    # at typ_1p20V_25C on the extracted netlist.
+    variable nominal 101
 }
 
 # List data, select, previous Q and CLK slew
@@ -119,7 +123,7 @@ proc window::captured {combination values vdd} {
 }
 
 # Simulate one arrival time (ps)
-proc window::probe {combination folder arrival} {
+proc window::probe {folder combination arrival} {
     set vdd [bench::vdd]
     set name [format "run_%s%s%s_%s_%d" [dict get $combination data] [dict get $combination select] \
         [dict get $combination previous] [dict get $combination slew] $arrival]
@@ -130,36 +134,52 @@ proc window::probe {combination folder arrival} {
     return $result
 }
 
-# Search every combination
-proc window::search {combinations folder} {
+# List the search order, data 1 after a previous Q of 0 first
+proc window::order {combinations} {
+    set first {}
+    set rest {}
+    set index 0
+    foreach combination $combinations {
+        if {[dict get $combination data] == 1 && [dict get $combination previous] == 0} {
+            lappend first $index
+        } else {
+            lappend rest $index
+        }
+        incr index
+    }
+    return [concat $first $rest]
+}
+
+proc window::tell {combination text} {
+    bench::say "window: [label $combination]: $text"
+}
+
+# Search the worst combination and its latest capture
+proc window::search {combinations folder seed} {
     variable early
     variable late
-    set results {}
-    foreach combination $combinations {
-        bench::say "window: [label $combination]"
-        set latest [bench::latest [list window::probe $combination $folder] $early $late]
-        bench::say "window: [label $combination]: latest capture $latest ps"
-        lappend results [list $combination $latest]
-    }
-    return $results
+    return [bench::lowest [list window::probe $folder] $combinations [order $combinations] \
+        $seed $early $late window::tell]
 }
 
 proc window::main {} {
+    variable nominal
     set folder [bench::setting DIR]
     bench::say "window: corner [bench::setting CORNER], VDD [bench::vdd] V"
     set limit [bench::clk_max_transition]
     set slews [bench::clk_slews $limit]
     bench::say "window: CLK slews $slews ns, up to the max_transition of $limit ns"
-    set results [search [combinations $slews] $folder]
 
-    # Report the worst at each slew, then of all
+    # Search each slew from the result of the one before
+    set seed $nominal
+    set results {}
     foreach slew $slews {
-        set worst [bench::worst [lmap result $results {
-            if {[dict get [lindex $result 0] slew] != $slew} continue
-            set result
-        }]]
+        set worst [search [combinations $slew] $folder $seed]
         bench::say "window: worst at CLK slew $slew ns: [label [lindex $worst 0]], [lindex $worst 1] ps"
+        lappend results $worst
+        set seed [lindex $worst 1]
     }
+
     lassign [bench::worst $results] combination latest
     bench::say "window: worst of all: [label $combination]"
     puts "late_capture_ps = $latest"

@@ -34,10 +34,9 @@ proc window_mc::main {} {
     bench::say "window_mc: corner [bench::setting CORNER], VDD [bench::vdd] V, seed [expr {$seed eq {} ? {none} : $seed}]"
     set limit [bench::clk_max_transition]
     set slews [bench::clk_slews $limit]
-    set results [window::search [combinations $slews] $folder]
 
-    # Report the worst of this sample
-    lassign [bench::worst $results] combination latest
+    # Search from the nominal result
+    lassign [window::search [combinations $slews] $folder $window::nominal] combination latest
     bench::say "window_mc: worst: [window::label $combination]"
     puts "late_capture_ps = $latest"
 }

@@ -5,6 +5,7 @@ source benches/window.tcl
 namespace eval outcases {
     variable scratch [file join $::root build benchwork tests output]
     variable fake "tclsh [file normalize tests/cases/bench_fake_ngspice.tcl]"
+    variable table "tclsh [file normalize tests/cases/bench_fake_window.tcl]"
     variable cases [file normalize tests/cases]
     file delete -force $scratch
     file mkdir $scratch
@@ -17,10 +18,11 @@ proc outcases::setting {name args} {
     set folder [file join $scratch $name]
     file delete -force $folder
     file mkdir $folder
-    return [list SIGNOFF_DIR $folder SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_VDD 1.2 SIGNOFF_SEED "" \
+    # Merge the overrides, because with_env leaves a key that is given twice set afterwards
+    return [dict merge [list SIGNOFF_DIR $folder SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_VDD 1.2 SIGNOFF_SEED "" \
         SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file normalize tests/fixtures/bench_schematic.spice] \
-        REGCELLS_NGSPICE $fake {*}$args]
+        REGCELLS_NGSPICE $fake] $args]
 }
 
 # Run a bench script and return its exit code and output
@@ -160,8 +162,61 @@ test "bench output: window_mc finds the latest capture of its combinations" {
 test "bench output: window finds the latest capture over all combinations" {
     lassign [outcases::bench benches/window.tcl [outcases::setting window_all BENCH_FAKE_LATEST 31]] code output
     same 0 $code "exit code"
-    same 40 [regexp -all -line {: latest capture 31 ps$} $output] "searched combinations"
+    same 40 [regexp -all -line {: (latest capture 31 ps|captured at 3[12] ps, so not the worst)$} $output] "judged combinations"
     if {![regexp -line {^late_capture_ps = 31$} $output]} {
         error "figure missing: [string range $output end-300 end]"
+    }
+}
+
+test "bench output: window finds a worst combination that is searched late" {
+    set table {
+        {0 1 1 0.174} 95
+        {1 0 0 0.3294} 95
+        {1 ? 0 0.0186} 101
+        {1 ? 0 *} 130
+        {1 ? 1 *} 143
+    }
+    lassign [outcases::bench benches/window.tcl [outcases::setting window_table \
+        REGCELLS_NGSPICE $outcases::table BENCH_FAKE_LATEST 259 BENCH_FAKE_TABLE $table]] code output
+    same 0 $code "exit code"
+    foreach pattern {
+        {^window: worst at CLK slew 0.0186 ns: data 1 S 0 previous Q 0 CLK slew 0.0186 ns, 101 ps$}
+        {^window: worst at CLK slew 0.0966 ns: data 1 S 0 previous Q 0 CLK slew 0.0966 ns, 130 ps$}
+        {^window: worst at CLK slew 0.174 ns: data 0 S 1 previous Q 1 CLK slew 0.174 ns, 95 ps$}
+        {^window: worst at CLK slew 0.3294 ns: data 1 S 0 previous Q 0 CLK slew 0.3294 ns, 95 ps$}
+        {^window: worst at CLK slew 0.6408 ns: data 1 S 0 previous Q 0 CLK slew 0.6408 ns, 130 ps$}
+        {^window: worst of all: data 0 S 1 previous Q 1 CLK slew 0.174 ns$}
+        {^late_capture_ps = 95$}
+    } {
+        if {![regexp -line $pattern $output]} {
+            error "no line matches $pattern: [string range $output end-600 end]"
+        }
+    }
+    if {![regexp -line {^window: (\d+) ngspice runs, [0-9.]+ s CPU, [0-9.]+ s wall$} $output -> runs]} {
+        error "run count missing: [string range $output end-300 end]"
+    }
+    if {$runs > 120} {
+        error "$runs ngspice runs, where the exhaustive search takes 480"
+    }
+}
+
+test "bench output: window_mc finds the worst of its combinations from the nominal seed" {
+    set table {
+        {1 1 0 0.6408} 88
+        {1 0 0 0.6408} 88
+        {1 ? 0 0.0186} 104
+    }
+    lassign [outcases::bench benches/window_mc.tcl [outcases::setting window_mc_table \
+        REGCELLS_NGSPICE $outcases::table BENCH_FAKE_LATEST 200 BENCH_FAKE_TABLE $table]] code output
+    same 0 $code "exit code"
+    if {![regexp -line {^window_mc: worst: data 1 S 0 previous Q 0 CLK slew 0.6408 ns$} $output]
+            || ![regexp -line {^late_capture_ps = 88$} $output]} {
+        error "figure missing: [string range $output end-300 end]"
+    }
+    if {![regexp -line {^window_mc: (\d+) ngspice runs, [0-9.]+ s CPU, [0-9.]+ s wall$} $output -> runs]} {
+        error "run count missing: [string range $output end-300 end]"
+    }
+    if {$runs > 24} {
+        error "$runs ngspice runs, where the exhaustive search takes 48"
     }
 }
