@@ -102,6 +102,22 @@ test "bench output: x2_hold prints both figures on a good run" {
     }
 }
 
+test "bench output: a bench ends with its runs, CPU and wall time" {
+    lassign [outcases::bench benches/reset_clocked.tcl [outcases::setting reset_usage \
+        BENCH_FAKE_OUTPUT [outcases::log bench_reset_good.out]]] code output
+    same 0 $code "exit code"
+    if {![regexp {\nreset_clocked: 2 ngspice runs, [0-9]+\.[0-9] s CPU, [0-9]+\.[0-9] s wall$} $output]} {
+        error "no usage line at the end: [string range $output end-200 end]"
+    }
+}
+
+test "bench output: the CPU time is read from the second line of times" {
+    same 83.53 [bench::child_cpu "0m0.010000s 0m0.000000s\n1m23.010000s 0m0.520000s"] "CPU seconds"
+    fails {cannot read the CPU time} {
+        bench::child_cpu "child process exited abnormally"
+    }
+}
+
 test "bench output: x2_hold fails on a garbled value" {
     outcases::refused benches/x2_hold.tcl [outcases::setting x2_garbled \
         BENCH_FAKE_OUTPUT [outcases::log bench_x2_garbled.out]] {which is no number} x2_min_pct
