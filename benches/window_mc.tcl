@@ -8,9 +8,9 @@ source [file join [file dirname [file normalize [info script]]] window.tcl]
 # window search, which are data 1 after a previous Q of 0 at the fastest and
 # the slowest CLK slew. Both values of S are kept because each selects its own
 # transistors, whose mismatch differs. In the nominal search the other
-# combinations came 38 ps or more later at every corner, so they are left out.
-# The window bench prints its worst combination at each slew, which shows when
-# this no longer holds.
+# combinations came 36 ps or more later at each of the five corners, so they
+# are left out. The window bench prints its worst combination at each slew,
+# which shows when this no longer holds.
 namespace eval window_mc {
     variable data 1
     variable previous 0
