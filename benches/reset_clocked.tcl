@@ -5,7 +5,9 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 # A one is captured with D0 and D1 high, which they stay throughout. RESET_B
 # then falls while CLK is high and stays low over six rising CLK edges. Q is
 # judged from 1 ns after RESET_B falls until its release starts. One run is
-# made for each value of S, and the higher Q of both is printed.
+# made for each value of S, and the higher Q of both is printed. The captured
+# one is checked just before the second CLK edge, because a held one dips on
+# every edge at sf, which the held_one bench judges.
 namespace eval reset_clocked {
     # Times (ns)
     variable release 0.2
@@ -62,7 +64,7 @@ proc reset_clocked::deck {select vdd header netlist} {
         "cload q 0 $load" \
         .control \
         "tran 1p [bench::time_ns $end] 0 $max_step" \
-        "meas tran q_before find v(q) at=[bench::time_ns [expr {$assert - 0.05}]]" \
+        "meas tran q_before find v(q) at=[bench::time_ns [expr {$first + $period - 0.05}]]" \
         "meas tran q_max max v(q) from=[bench::time_ns $judge_from] to=[bench::time_ns $judge_to]" \
         .endc \
         .end] \n]\n
@@ -72,7 +74,7 @@ proc reset_clocked::deck {select vdd header netlist} {
 proc reset_clocked::judge {values vdd select} {
     set before [expr {[dict get $values q_before] / $vdd}]
     if {$before < 0.9} {
-        error "Q is [format %.1f [expr {100 * $before}]]% of VDD before RESET_B falls, so no one was captured (S $select)"
+        error "Q is [format %.1f [expr {100 * $before}]]% of VDD before the second CLK edge, so no one was captured (S $select)"
     }
     return [expr {100.0 * [dict get $values q_max] / $vdd}]
 }

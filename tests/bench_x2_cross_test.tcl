@@ -6,11 +6,9 @@ namespace eval crosscases {
     variable scratch [file join $::root build benchwork tests x2_cross]
     variable vdd 1.2
     variable sink 1e-9
-    # Check the schematic case, and the extracted netlist once the layout exists
-    variable netlists [list schematic [file normalize tests/fixtures/bench_schematic.spice]]
-    if {[file exists build/extracted/regcells_mxdfr_1.spice]} {
-        lappend netlists extracted [file normalize build/extracted/regcells_mxdfr_1.spice]
-    }
+    # Check the schematic fixture and the extracted netlist, which make unit builds first
+    variable netlists [list schematic [file normalize tests/fixtures/bench_schematic.spice] \
+        extracted [file normalize build/extracted/regcells_mxdfr_1.spice]]
     file delete -force $scratch
     file mkdir $scratch
 }
