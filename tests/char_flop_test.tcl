@@ -371,3 +371,32 @@ test "flop: the train check fails on an edge that captures another case" {
     dict set train segments $segments
     fails {data at the edge is} {flopcases::check_train $flop $train 1e-9}
 }
+
+test "flop: hidden power groups come in the order of the stored levels, whichever job ends first" {
+    set arc {kind hidden from D0}
+    set vdd [dict get $flopcases::corner vdd]
+    set results [dict create]
+    foreach job [arcs::hidden::jobs $flopcases::context $arc] {
+        set stored [dict get $job case stored]
+        set values [dict create]
+        foreach window [dict get $job windows] {
+            set point [dict create qaway [expr {-1e-15 * (1 + $stored)}] raway 0 qback -2e-16 rback 0 \
+                caway -3e-15 jaway 0 cback 3e-15 jback 0]
+            foreach phase {before away back} {
+                dict set point v${phase}_q [expr {$stored * $vdd}]
+            }
+            dict set values s[dict get $window slew] $point
+        }
+        dict set results [dict get $job id] [dict create values $values job $job]
+    }
+    set forward [arcs::hidden::collect $flopcases::context $arc $results]
+    set reversed [dict create]
+    foreach id [lreverse [dict keys $results]] {
+        dict set reversed $id [dict get $results $id]
+    }
+    same $forward [arcs::hidden::collect $flopcases::context $arc $reversed] "groups with the jobs reversed"
+    set groups [lmap item $forward {expr {[lindex $item 0] eq "pin" ? [liberty::value [lindex $item 2] when] : [continue]}}]
+    same {!Q Q} $groups "when of each group"
+    dict unset results [lindex [dict keys $results] 0]
+    fails {nothing was measured when} {arcs::hidden::collect $flopcases::context $arc $results}
+}

@@ -226,10 +226,14 @@ proc arcs::hidden::collect {context arc results} {
         }
     }
 
-    # One internal power group for each stored level
+    # One internal power group for each stored level, in the order of the cases
     set contributions {}
     set count [llength $slews]
-    dict for {case rows} $measured {
+    foreach case [cases $description $arc] {
+        if {![dict exists $measured $case]} {
+            error "$name $pin hidden power: nothing was measured when [when $description [dict get $case stored]]"
+        }
+        set rows [dict get $measured $case]
         if {[dict size $rows] != $count} {
             error "$name $pin hidden power: [dict size $rows] of $count slews were measured"
         }
