@@ -127,12 +127,13 @@ are not built yet, and each rule below is part of that part's description.
      - In a storage bit, D0 is tied to Q. On a capture of a one after a one, X2 dips
        before X1 falls, QB rises and Q dips, which weakens the stack that discharges
        X1. No specification row gates this dip.
-     - Rows ``capture_hold`` and ``capture_hold_mismatch`` of the project's
-       configuration: the lowest Q of a stored one over five edges with D0
-       tied to Q, at least 90% of VDD at every corner and in each of 30
-       mismatch samples.
-     - fixed. ``signoff sim signoff/regcells.toml capture`` gave 99.3% (tt),
-       99.5% (ss) and 93.6% (ff), and at least 95.5% over the samples at tt.
+     - The locked rows ``held_one``, ``held_one_qb`` and
+       ``held_one_mismatch``: Q at least 90% and QB at most 20% of VDD over
+       five held edges with D0 tied to Q, at every corner including the sf
+       and fs skews, and Q at least 90% in each of 30 mismatch samples at sf.
+       They replace the project's earlier ``capture_hold`` rows.
+     - fixed in the revised cell, whose X2 pull-down opens on CKD2. The
+       figures are in the sizing document, under the held-one race.
    * - 2
      - With CLK high after a captured one, a short RESET_B pulse can flip QB but not
        X1, and the X1 hold loop then restores Q to one. A width measured with CLK low

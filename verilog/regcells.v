@@ -56,7 +56,7 @@ module regcells_mxdfr_1 (Q, D0, D1, S, CLK, RESET_B);
 	buf (Q, IQ);
 
 	specify
-		(posedge CLK => (Q : (((S & D1)) | ((~(S) & D0))))) = (0.593, 0.348);
+		(posedge CLK => (Q : (((S & D1)) | ((~(S) & D0))))) = (0.561, 0.604);
 		(negedge RESET_B => (Q : 1'b0)) = (0.259, 0.259);
 	endspecify
 endmodule

@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 120 0 1 {name=l13 lab=CKP}
 C {lab_pin.sym} 180 150 0 0 {name=l14 lab=CKN}
 C {lab_pin.sym} 220 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 150 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP3 l=0.35u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP3 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 1 {name=l17 lab=CKD1}
 C {lab_pin.sym} 380 -150 0 0 {name=l18 lab=CKP}
 C {lab_pin.sym} 420 -180 0 1 {name=l19 lab=VDD}
@@ -51,12 +51,12 @@ C {lab_pin.sym} 420 120 0 1 {name=l21 lab=CKD1}
 C {lab_pin.sym} 380 150 0 0 {name=l22 lab=CKP}
 C {lab_pin.sym} 420 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 150 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MP4 l=0.35u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MP4 l=0.35u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -120 0 1 {name=l25 lab=CKD2}
 C {lab_pin.sym} 580 -150 0 0 {name=l26 lab=CKD1}
 C {lab_pin.sym} 620 -180 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 620 -150 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MN4 l=0.35u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MN4 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l29 lab=CKD2}
 C {lab_pin.sym} 580 150 0 0 {name=l30 lab=CKD1}
 C {lab_pin.sym} 620 180 0 1 {name=l31 lab=VSS}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 2020 -180 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 2020 -150 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MN16 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 1 {name=l105 lab=X2}
-C {lab_pin.sym} 1980 150 0 0 {name=l106 lab=CKP}
+C {lab_pin.sym} 1980 150 0 0 {name=l106 lab=CKD2}
 C {lab_pin.sym} 2020 180 0 1 {name=l107 lab=F1}
 C {lab_pin.sym} 2020 150 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MN17 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

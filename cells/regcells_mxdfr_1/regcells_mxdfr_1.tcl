@@ -30,15 +30,19 @@ proc contact_x {name row index} {
 }
 
 # Clock buffer and first delay stage
+# The delay chain is slow only on the rising clock: the pull-up of CKD1 and
+# the pull-down of CKD2 are short, so CKD2 falls soon after CKP and the X2
+# pull-down closes before the precharge lifts X1. Their gates sit against
+# the long gate's far edge, with a gap to the near contact.
 set x 0.12
 set x [group clock $x {{contact CKN} {gate CLK 0.42} {contact VSS} {gate CKN 0.37} {contact CKP}
     {gate CKN 0.37} {contact VSS} {gate CKP 0.32 0.35} {contact CKD1}} 0 \
     {{contact CKN} {gate CLK 0.64} {contact VDD} {gate CKN 0.52} {contact CKP}
-    {gate CKN 0.52} {contact VDD} {gate CKP 0.38 0.35} {contact CKD1}}]
+    {gate CKN 0.52} {contact VDD} {gate CKP 0.64} {gap 0.22} {contact CKD1}}]
 
 # Second and third delay stages
-set x [group delay $x {{contact CKD2} {gate CKD1 0.32 0.35} {contact VSS} {gate CKD2 0.32 0.35} {contact CLKB}} 0 \
-    {{contact CKD2} {gate CKD1 0.38 0.35} {contact VDD} {gate CKD2 0.38 0.35} {contact CLKB}}]
+set x [group delay $x {{contact CKD2} {gap 0.22} {gate CKD1 0.42} {contact VSS} {gate CKD2 0.32 0.35} {contact CLKB}} 0 \
+    {{contact CKD2} {gate CKD1 0.64 0.35} {contact VDD} {gate CKD2 0.38 0.35} {contact CLKB}}]
 
 # Select inverter
 set x [group select $x {{contact SB} {gate S 0.42} {contact VSS}} 0 \
@@ -55,7 +59,7 @@ set x [group x1b $x {{contact VSS} {gate X1 0.42} {contact X1B}} 0 \
     {{contact VDD} {gate X1 0.78} {contact X1B}}]
 
 # X2 stage and keeper
-set x [group x2 $x {{contact X2} {gate CKP 0.74} {gap 0.75} {gate X1 0.74} {contact VSS}} 0 \
+set x [group x2 $x {{contact X2} {gate CKD2 0.74} {gap 0.75} {gate X1 0.74} {contact VSS}} 0 \
     {{contact X2} {gate QB 0.42 0.50} {contact VDD} {gate X1 0.64} {contact X2}}]
 
 # Output stage and QB hold
@@ -171,7 +175,9 @@ foreach name {clock delay select front x1b x2 output driver} {
 }
 
 # Clock buffer: CLK pin, CKN, CKP
-foreach index {0 1 2 3} { shared_stem clock $index }
+foreach index {0 1 2} { shared_stem clock $index }
+lassign [gate_info clock p 3] - x_stem length
+regcells::rect poly $x_stem [n_top 0.32] [expr {$x_stem + $length}] [p_bottom 0.64]
 set x_ckn [contact_x clock n 0]
 link $x_ckn
 regcells::rect poly [lindex [gate_info clock n 1] 1] 1.17 [expr {[lindex [gate_info clock n 2] 1] + 0.13}] 1.47
@@ -277,8 +283,7 @@ set x_ckp_pad [expr {[gate_x front n 5] - 0.135}]
 set x_ckp_via [expr {$x_ckp_pad - 0.03}]
 gate_pad low $x_ckp_pad
 low_via $x_ckp_via
-regcells::wire metal2 $x_ckp_via $tracks(1) $x_ckp_via $tracks(6)
-regcells::via2 $x_ckp_via $tracks(1)
+regcells::wire metal2 $x_ckp_via 1.345 $x_ckp_via $tracks(6)
 regcells::via2 $x_ckp_via $tracks(6)
 track $tracks(6) $x_ckp $x_ckp_via
 
@@ -330,12 +335,22 @@ regcells::via2 $x_x2 $tracks(5)
 p_via [contact_x x2 p 2]
 stack [contact_x x2 p 2] 2.465 $tracks(5)
 
-set x_ckp2_pad [expr {[gate_x x2 n 0] + 0.155}]
-gate_pad low $x_ckp2_pad
-low_via $x_ckp2_pad
-regcells::wire metal2 $x_ckp2_pad $tracks(1) $x_ckp2_pad 1.345
-regcells::via2 $x_ckp2_pad $tracks(1)
-track $tracks(1) $x_ckp_via $x_ckp2_pad
+# CKD2 opens the X2 pull-down after the evaluation, so a held one does not race
+# it. It runs on track 7 past the front and drops to track 1 between the
+# RESET_B and X1B verticals.
+set x_ckd2_pad2 [expr {[gate_x x2 n 0] + 0.155}]
+set x_ckd2_drop [expr {$x_rst_via - 0.45}]
+gate_pad low $x_ckd2_pad2
+low_via $x_ckd2_pad2
+regcells::wire metal2 $x_ckd2_pad2 $tracks(1) $x_ckd2_pad2 1.345
+regcells::via2 $x_ckd2_pad2 $tracks(1)
+regcells::wire metal2 $x_ckd2 2.465 $x_ckd2 $tracks(7)
+regcells::via2 $x_ckd2 $tracks(7)
+track $tracks(7) $x_ckd2 $x_ckd2_drop
+regcells::wire metal2 $x_ckd2_drop $tracks(1) $x_ckd2_drop $tracks(7)
+regcells::via2 $x_ckd2_drop $tracks(1)
+regcells::via2 $x_ckd2_drop $tracks(7)
+track $tracks(1) $x_ckd2_drop $x_ckd2_pad2
 
 set x_keeper_pad [gate_x x2 p 0]
 gate_pad high $x_keeper_pad

@@ -6,10 +6,12 @@ if {[info exists env(BENCH_FAKE_STATUS)] && $env(BENCH_FAKE_STATUS) != 0} {
     exit $env(BENCH_FAKE_STATUS)
 }
 
-# Answer a late capture deck: captured up to BENCH_FAKE_LATEST ps
+# Answer a late capture deck: captured up to BENCH_FAKE_LATEST ps, with a
+# CLK-to-Q of BENCH_FAKE_TCQ seconds where the deck measures one
 set fh [open [lindex $argv end]]
-set title [gets $fh]
+set deck [read $fh]
 close $fh
+set title [lindex [split $deck \n] 0]
 if {[info exists env(BENCH_FAKE_LATEST)]
         && [regexp {data (\d) S \d previous Q (\d) .* arrival (-?\d+) ps} $title -> data previous arrival]} {
     set vdd $env(SIGNOFF_VDD)
@@ -18,6 +20,9 @@ if {[info exists env(BENCH_FAKE_LATEST)]
     puts "q_before            =  [expr {$previous * $vdd}]"
     puts "q_low               =  $level at=  4.3e-09"
     puts "q_high              =  $level at=  4.4e-09"
+    if {[string first "meas tran tcq" $deck] >= 0 && [info exists env(BENCH_FAKE_TCQ)]} {
+        puts "tcq                 =  $env(BENCH_FAKE_TCQ) targ=  3.3e-09 trig=  3.0e-09"
+    }
     exit 0
 }
 
