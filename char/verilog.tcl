@@ -340,12 +340,10 @@ proc verilog::limits {name pins} {
 }
 
 # Timing check lines of one cell, with the condition wires they read.
-# Negative setup, hold, recovery and removal limits are written as Liberty
-# gives them, in $setuphold and $recrem, because those are the only checks
-# whose limits may be negative. Icarus Verilog 13 compiles them, including
-# negative limits, and then ignores every timing check (with -gspecify it
-# warns that timing checks are not supported), so under Icarus the notifier
-# never toggles and a model only checks function.
+# Negative limits are written as Liberty gives them, in $setuphold and
+# $recrem, the only checks that accept them. Icarus Verilog 13 compiles
+# these, negative limits included, but ignores every timing check (it warns
+# so with -gspecify), so its notifier never toggles and no stimulus is flagged.
 proc verilog::checks {name ff pins} {
     set limits [limits $name $pins]
     set wires {}
@@ -355,7 +353,11 @@ proc verilog::checks {name ff pins} {
 
         # Write one check for both edges where their limits agree
         set events {}
-        if {[dict size $edges] == 2 && [dict get $edges rise] eq [dict get $edges fall]} {
+        set same 0
+        if {[dict size $edges] == 2} {
+            set same [expr {[lsort -stride 2 [dict get $edges rise]] eq [lsort -stride 2 [dict get $edges fall]]}]
+        }
+        if {$same} {
             lappend events $pinname [dict get $edges rise]
         } else {
             foreach edge {rise fall} {
