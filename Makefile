@@ -20,7 +20,7 @@ LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/regcells_$(corner)
 LEF := $(BUILD)/lef/regcells.lef
 VERILOG := $(BUILD)/verilog/regcells.v
 
-.PHONY: all schematics layouts extract liberty views test unit signoff clean
+.PHONY: all schematics layouts extract liberty views datasheet test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -78,6 +78,11 @@ views: all
 	cp $(LEF) lef/regcells.lef
 	for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/regcells_$$corner.lib lib/; done
 	cp $(VERILOG) verilog/regcells.v
+
+# Datasheet from the tt, ss and ff libraries, in that order
+datasheet: $(LIBERTY) char/datasheet.tcl
+	tclsh char/datasheet.tcl $(BUILD)/doc/cells.rst \
+	    $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(BUILD)/lib/$(corner)/regcells_$(corner).lib)
 
 # Unit tests, some of which simulate the extracted flip-flop
 unit: $(BUILD)/extracted/.done
