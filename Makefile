@@ -24,7 +24,9 @@ VERILOG := $(BUILD)/verilog/regcells.v
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: $(LEF) $(LIBERTY) $(VERILOG)
+DATASHEET := $(BUILD)/doc/cells.rst
+
+all: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEET)
 
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
@@ -60,7 +62,10 @@ $(BUILD)/extracted/.done: $(SCHEMATICS) $(LAYOUTS) $(CONFIG)
 	touch $@
 
 # Characterise the corners one after another, each on the whole worker pool
-$(BUILD)/lib/.done: $(BUILD)/extracted/.done $(wildcard char/*.tcl) $(wildcard cells/*/*.char.tcl)
+CHARACTERISER := $(filter-out char/verilog.tcl char/datasheet.tcl char/compare.tcl,$(wildcard char/*.tcl)) \
+    $(wildcard char/arcs/*.tcl)
+
+$(BUILD)/lib/.done: $(BUILD)/extracted/.done $(CHARACTERISER) $(wildcard cells/*/*.char.tcl)
 	for corner in $(CORNERS); do \
 	    tclsh char/characterise.tcl --corner $$corner --netlists $(BUILD)/extracted \
 	        --out $(BUILD)/lib $(CELLS) || exit 1; \
@@ -78,10 +83,14 @@ views: all
 	cp $(LEF) lef/regcells.lef
 	for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/regcells_$$corner.lib lib/; done
 	cp $(VERILOG) verilog/regcells.v
+	cp $(DATASHEET) doc/cells.rst
 
 # Datasheet from the tt, ss and ff libraries, in that order
-datasheet: $(LIBERTY) char/datasheet.tcl
-	tclsh char/datasheet.tcl $(BUILD)/doc/cells.rst \
+datasheet: $(DATASHEET)
+
+$(DATASHEET): $(BUILD)/lib/.done char/datasheet.tcl char/verilog.tcl
+	@mkdir -p $(@D)
+	tclsh char/datasheet.tcl $@ \
 	    $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(BUILD)/lib/$(corner)/regcells_$(corner).lib)
 
 # Unit tests, some of which simulate the extracted flip-flop

@@ -2,7 +2,7 @@
 # Liberty characterisation
 
 set here [file dirname [file normalize [info script]]]
-foreach part {function corners cell flop deck results pool liberty limits tables library arcs leakage} {
+foreach part {function corners cell flop deck results pool liberty limits tables library arcs leakage search probe} {
     source [file join $here $part.tcl]
 }
 

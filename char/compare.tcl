@@ -53,8 +53,13 @@ proc compare::leaves {node {path ""}} {
                     error "$path/$label appears twice, so the two files cannot be matched"
                 }
                 dict set seen $label 1
-                if {![catch {liberty::complex $child values}]} {
-                    dict set found "$path/$label" [list table [dict get [liberty::lookup $child] values]]
+                if {![catch {liberty::complex $child values} rows]} {
+                    if {[catch {liberty::complex $child index_1}]} {
+                        set rows [lmap row $rows {lmap value [split [string trim $row \"] ,] {string trim $value}}]
+                    } else {
+                        set rows [dict get [liberty::lookup $child] values]
+                    }
+                    dict set found "$path/$label" [list table $rows]
                 } else {
                     set found [dict merge $found [leaves $child "$path/$label"]]
                 }

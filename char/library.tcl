@@ -7,6 +7,7 @@ namespace eval library {
     variable delay_template TIMING_DELAY_7x7ds1
     variable power_template POWER_7x7ds1
     variable passive_template POWER_7ds1
+    variable constraint_template CONSTRAINT_3x3
     # Thresholds as shares of VDD
     variable middle 0.5
     variable lower 0.2
@@ -52,6 +53,7 @@ proc library::header {corner} {
     variable delay_template
     variable power_template
     variable passive_template
+    variable constraint_template
     variable middle
     variable lower
     variable upper
@@ -97,6 +99,10 @@ proc library::header {corner} {
         {attr variable_1 input_transition_time} {attr variable_2 total_output_net_capacitance} {*}$index]]
     lappend nodes [list group power_lut_template [list $passive_template] [list \
         {attr variable_1 input_transition_time} [lindex $index 0]]]
+    lappend nodes [list group lu_table_template [list $constraint_template] [list \
+        {attr variable_1 constrained_pin_transition} {attr variable_2 related_pin_transition} \
+        [list complex index_1 [list [liberty::quote "0.0186, 0.3294, 2.5074"]]] \
+        [list complex index_2 [list [liberty::quote "0.0186, 0.174, 0.6408"]]]]]
     return $nodes
 }
 

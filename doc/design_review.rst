@@ -69,9 +69,11 @@ Findings of the first review
        widths as scalars, and a logged transient count and CPU time for each cell and
        corner.
      - The characteriser logs both figures for every cell and corner, and CI prints
-       them with its minutes by stage. A clean-clone CI run on 8 cores took
-       27.6 minutes, 17.4 of them for the build with the flip-flop's
-       characterisation. The constraint arcs and the 2-core run are pending.
+       them with its minutes by stage. Clock and clear arcs are measured in edge
+       trains, and each constraint is a galloping search seeded from its
+       neighbour on the clock axis. The minutes of the last clean-clone CI runs
+       are in ``signoff/pending`` under ``plan:review:6`` until the block is
+       built.
    * - 7
      - Without the keeper, leakage into and out of X2 balances, so the no-keeper fault
        could go uncaught.
@@ -88,9 +90,9 @@ Findings of the first review
      - medium
      - Q has its own inverter outside the loop, and pulse widths are characterised at
        the heaviest load.
-     - sign-off check ``arcs``. Q has its own driver outside the loop in the
-       drawn cell. The pulse widths are pending until the sequential
-       constraints are characterised.
+     - sign-off check ``arcs``, which passes the pulse widths at every corner.
+       Q has its own driver outside the loop, and the characteriser searches
+       the CLK and RESET_B widths at 0.3 pF.
    * - 9
      - The area bar left no room, and the 28-site trigger for a template review could
        never be reached.
@@ -141,8 +143,9 @@ are not built yet, and each rule below is part of that part's description.
      - The RESET_B pulse width is measured with CLK low and with CLK high after a
        captured one, Q must stay zero after release, and Liberty takes the greater
        width.
-     - not built yet, ``plan:case:2``. The RESET_B-to-Q delay is already
-       characterised with CLK low and with CLK high, and takes the slower.
+     - fixed. The RESET_B width is searched with CLK low and with CLK high after
+       a captured one, Q must be zero once it has settled after the release,
+       and Liberty takes the greater width.
    * - 3
      - The busy bit planned for ``regcells_anddfr_1`` takes Q & !clear, so after
        reset it stays zero for ever and synthesis may remove it.

@@ -373,6 +373,10 @@ Open sizing rules
 -----------------
 
 The plan asks that the X2 keeper and the QB hold loop be overwritten at the slow
-corner under mismatch. Neither was run with mismatch yet. The Liberty hold time
-of D0 comes with the sequential characterisation. These items stand in
+corner under mismatch. Neither was run with mismatch yet, so both stand in
 ``signoff/pending``.
+
+The Liberty hold time of D0 lies below the shortest CLK-to-Q, so STA asks for
+no hold buffer in a Q-to-D0 loop. At 18.6 ps slews the hold of a falling D0 is
+0.250 ns at tt, 0.422 ns at ss and 0.168 ns at ff, against CLK-to-Q into 1 fF
+of at least 0.469 ns, 0.795 ns and 0.315 ns.

@@ -144,3 +144,38 @@ test "d0 hold cross: CLK-to-Q fall into 1 fF agrees with the typical Liberty" {
         error "bench $delay ps against Liberty $entry ps"
     }
 }
+
+test "setup cross: the D0 rise setup at the first grid point matches the window bench" {
+    set netlist [file normalize build/extracted/regcells_mxdfr_1.spice]
+    if {![file readable $netlist]} {
+        error "$netlist is missing: run make extract"
+    }
+    set folder [file join $outcases::scratch setup_cross]
+    set vdd [race::kit $folder typ_1p20V_25C]
+    set combination [dict create data 1 select 0 previous 0 slew 0.0186]
+    set saved $window::load
+    set window::load 1f
+    with_env [list SPICE_USERINIT_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_HEADER [file join $folder header.spice] \
+            SIGNOFF_NETLIST $netlist] {
+        set failed [catch {bench::latest [list window::probe $folder $combination] 0 1000 100} latest]
+    }
+    set window::load $saved
+    if {$failed} {
+        error $latest
+    }
+    set library [liberty::read [readfile lib/regcells_typ_1p20V_25C.lib]]
+    set cell [lindex [liberty::groups $library cell regcells_mxdfr_1] 0]
+    set setup ""
+    foreach timing [liberty::groups [lindex [liberty::groups $cell pin D0] 0] timing] {
+        if {[liberty::value $timing timing_type] eq "setup_rising"} {
+            set setup [expr {1000 * [lindex [dict get [liberty::lookup [lindex [liberty::groups $timing rise_constraint] 0]] values] 0 0]}]
+        }
+    }
+    if {$setup eq ""} {
+        error "the typical Liberty has no setup_rising group on D0"
+    }
+    puts [format "      D0 rise: latest capture %d ps in the window bench, setup %.1f ps in Liberty" $latest $setup]
+    if {abs($latest + $setup) > 5} {
+        error "latest capture $latest ps against a setup of $setup ps"
+    }
+}

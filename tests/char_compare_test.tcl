@@ -70,3 +70,14 @@ test "compare: garbled Liberty stops the comparison" {
     set code [catch {exec tclsh char/compare.tcl tests/cases/char_small.lib $harness::scratch/garbled.lib} output]
     same 1 $code "exit status"
 }
+
+test "compare: scalar constraints are compared as one-entry tables" {
+    set text {library (x) { cell (a) { pin (CLK) { timing () { related_pin : "CLK"; timing_type : min_pulse_width;
+        rise_constraint (scalar) { values ("0.300"); } } } } }}
+    set moved [string map {0.300 0.3031} $text]
+    same {} [lindex [compare::libraries [liberty::read $text] [liberty::read $text]] 1] "same scalar"
+    set lines [lindex [compare::libraries [liberty::read $text] [liberty::read $moved]] 1]
+    if {![string match "*rise_constraint(scalar): entry 0 moved from 0.300 to 0.3031" [lindex $lines 0]]} {
+        error "a 3.1 ps move gave \"$lines\""
+    }
+}

@@ -21,3 +21,9 @@ arc hidden -from D1
 arc hidden -from S
 arc hidden -from CLK
 arc hidden -from RESET_B
+arc constraint -from D0
+arc constraint -from D1
+arc constraint -from S
+arc recovery -from RESET_B
+arc width -from CLK
+arc width -from RESET_B

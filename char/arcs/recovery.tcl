@@ -1,0 +1,97 @@
+# Recovery and removal of flip-flop clears
+
+namespace eval arcs::recovery {
+    # Start of the first search (ps after the CLK 50% point)
+    variable seed 0.0
+}
+
+proc arcs::recovery::seed {} {
+    variable seed
+    return $seed
+}
+
+proc arcs::recovery::axes {description arc} {
+    return [list [library::pin_axis $description [dict get $arc from]] \
+        [library::pin_axis $description [flop::clock $description]]]
+}
+
+# One case: the clear is released around an edge that stores a one
+proc arcs::recovery::cases {description arc} {
+    lassign [flop::clear $description] pin active
+    if {[dict get $arc from] ne $pin} {
+        error "recovery of [dict get $arc from]: [dict get $arc from] is not the clear of the ff"
+    }
+    set data [lindex [flop::states $description 1] 0]
+    return [list [dict create name "release [flop::label $data]" data $data edge [expr {$active ? "fall" : "rise"}]]]
+}
+
+# Hold the clear, then release it x ps after the CLK 50% point
+proc arcs::recovery::deck {context arc case slew clock_slew x} {
+    set description [dict get $context cell]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    lassign [flop::clear $description] pin active
+    set clock [flop::clock $description]
+    set output [lindex [cell::outputs $description] 0]
+    set load [lindex $library::loads 0]
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set clock_ramp [expr {$clock_slew * 1e-9 / 0.6}]
+    set arrival [expr {$x * 1e-12}]
+
+    set levels [dict create]
+    foreach input [cell::inputs $description] {
+        if {$input eq $pin} {
+            dict set levels $input $active
+        } elseif {$input eq $clock} {
+            dict set levels $input 0
+        } else {
+            dict set levels $input [dict get $case data $input]
+        }
+    }
+    set middle [expr {max(1e-9 + $clock_ramp / 2, $flop::release + $ramp / 2 - $arrival)}]
+    set release [expr {$middle + $arrival - $ramp / 2}]
+    set ramps [list [list $clock [expr {$middle - $clock_ramp / 2}] $clock_ramp 1] \
+        [list $pin $release $ramp [expr {!$active}]]]
+    set settled [expr {max($middle + $clock_ramp / 2, $release + $ramp) + [flop::settling $load]}]
+    set stop [expr {$settled + 0.5e-9}]
+
+    set spec [dict create title "$pin recovery and removal, $slew ns against $clock_slew ns, $x ps" \
+        corner $corner netlist [dict get $context netlist] cell $description options $flop::options \
+        sources [flop::sources $description $vdd $levels $ramps] \
+        loads [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {$load * 1e-12}]]"]]
+    return [dict create spec $spec window [list $settled $stop] output $output \
+        new [flop::output $description $output 1] old [flop::output $description $output 0]]
+}
+
+proc arcs::recovery::jobs {context arc} {
+    return [probe::jobs $context $arc recovery]
+}
+
+# Recovery is the latest release that lets the edge store, negated, and
+# removal the earliest release that the edge leaves alone
+proc arcs::recovery::collect {context arc results} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set pin [dict get $arc from]
+    set found [probe::boundaries $context $arc recovery $results]
+    lassign [probe::grid $description $arc recovery] rows columns
+    set edge [dict get [lindex [cases $description $arc] 0] edge]
+    dict for {row columns_found} [dict get $found 0] {
+        dict for {column boundary} $columns_found {
+            if {[lindex $boundary 2] ne "kept"} {
+                error "$name $pin: the first late release at [lindex $boundary 1] ps leaves Q [lindex $boundary 2], not cleared"
+            }
+        }
+    }
+    set groups {}
+    foreach {type command} {
+        recovery_rising {apply {{boundary} {expr {-[lindex $boundary 0] / 1000.0}}}}
+        removal_rising {apply {{boundary} {expr {[lindex $boundary 1] / 1000.0}}}}
+    } {
+        set timing [list [list string related_pin [flop::clock $description]] [list attr timing_type $type] \
+            [liberty::table ${edge}_constraint $library::constraint_template $rows $columns \
+                [probe::table $found 0 $rows $columns $command]]]
+        lappend groups [list pin $pin [list group timing {} $timing]]
+    }
+    return $groups
+}

@@ -1,0 +1,131 @@
+# Minimum pulse widths of flip-flop clocks and clears
+
+namespace eval arcs::width {
+    # Start of each search: x is the negated width (ps)
+    variable seed -400.0
+    # Slew of the pulse edges (ns). Sign-off checks pulses with 50 ps edges,
+    # which need up to 16 ps more than 18.6 ps edges on the clear.
+    variable slew 0.05
+}
+
+proc arcs::width::seed {} {
+    variable seed
+    return $seed
+}
+
+# Widths are scalars, taken with sharp edges
+proc arcs::width::axes {description arc} {
+    set sharp [lindex $library::slews 0]
+    return [list [list $sharp] [list $sharp]]
+}
+
+# Clock: a high pulse that stores each level, and a low time between two
+# edges that store each level in turn. Clear: a low pulse that clears a
+# stored one with the clock low and with it high.
+proc arcs::width::cases {description arc} {
+    set pin [dict get $arc from]
+    lassign [flop::clear $description] clear active
+    set found {}
+    if {$pin eq [flop::clock $description]} {
+        foreach level {1 0} {
+            lappend found [dict create name "high storing $level" pulse high old [expr {!$level}] new $level]
+        }
+        foreach level {0 1} {
+            lappend found [dict create name "low storing $level" pulse low old [expr {!$level}] new $level]
+        }
+    } elseif {$pin eq $clear} {
+        foreach level {0 1} {
+            lappend found [dict create name "clear with CLK $level" pulse clear clock $level old 1 new 0]
+        }
+    } else {
+        error "pulse width of $pin: $pin is neither the clock nor the clear of the ff"
+    }
+    return $found
+}
+
+# A pulse of the width -x ps between 50% points, at the heaviest load
+proc arcs::width::deck {context arc case slew clock_slew x} {
+    set description [dict get $context cell]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set pin [dict get $arc from]
+    set clock [flop::clock $description]
+    lassign [flop::clear $description] clear active
+    set output [lindex [cell::outputs $description] 0]
+    set load [lindex $library::loads end]
+    set sharp [expr {$arcs::width::slew * 1e-9 / 0.6}]
+    set width [expr {max(-$x * 1e-12, 1.1 * $sharp)}]
+    set settle [flop::settling $load]
+    set old [lindex [flop::states $description [dict get $case old]] 0]
+    set new [lindex [flop::states $description [dict get $case new]] 0]
+
+    switch -- [dict get $case pulse] {
+        high {
+            set prepared [flop::prepare $description $old $load]
+            set ready [dict get $prepared ready]
+            set rise [expr {$ready + 1e-9}]
+            set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $old $new $ready] \
+                [list $clock $rise $sharp 1] [list $clock [expr {$rise + $width}] $sharp 0]]
+            set last [expr {$rise + $width + $sharp}]
+        }
+        low {
+            # The first edge stores the old level from the new one, so both edges change Q
+            set prepared [flop::prepare $description $new $load]
+            set ready [dict get $prepared ready]
+            set first [expr {$ready + 1e-9}]
+            set fall [expr {$first + $sharp + $settle}]
+            set rise [expr {$fall + $width}]
+            set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $new $old $ready] \
+                [list $clock $first $sharp 1] {*}[flop::change $old $new [expr {$fall - 1e-9}]] \
+                [list $clock $fall $sharp 0] [list $clock $rise $sharp 1]]
+            set last [expr {$rise + $sharp}]
+        }
+        clear {
+            set prepared [flop::prepare $description [lindex [flop::states $description 1] 0] $load [dict get $case clock]]
+            set start [expr {[dict get $prepared ready] + 0.5e-9}]
+            set ramps [list {*}[dict get $prepared ramps] [list $clear $start $sharp $active] \
+                [list $clear [expr {$start + $width}] $sharp [expr {!$active}]]]
+            set last [expr {$start + $width + $sharp}]
+        }
+    }
+    set settled [expr {$last + $settle}]
+    set stop [expr {$settled + 0.5e-9}]
+
+    set spec [dict create title "$pin pulse width, [dict get $case name], $x ps" \
+        corner $corner netlist [dict get $context netlist] cell $description options $flop::options \
+        sources [flop::sources $description $vdd [dict get $prepared levels] $ramps] \
+        loads [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {$load * 1e-12}]]"]]
+    return [dict create spec $spec window [list $settled $stop] output $output \
+        new [flop::output $description $output [dict get $case new]] \
+        old [flop::output $description $output [dict get $case old]]]
+}
+
+proc arcs::width::jobs {context arc} {
+    return [probe::jobs $context $arc width]
+}
+
+# The least width that works, the greatest over the cases of a pulse
+proc arcs::width::collect {context arc results} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set pin [dict get $arc from]
+    set found [probe::boundaries $context $arc width $results]
+    set widths [dict create]
+    set number 0
+    foreach case [cases $description $arc] {
+        set boundary [dict get $found $number 0 0]
+        set width [expr {-[lindex $boundary 0] / 1000.0}]
+        set pulse [dict get $case pulse]
+        if {![dict exists $widths $pulse] || $width > [dict get $widths $pulse]} {
+            dict set widths $pulse $width
+        }
+        incr number
+    }
+    set timing [list [list string related_pin $pin] {attr timing_type min_pulse_width}]
+    foreach {pulse type} {high rise_constraint low fall_constraint clear fall_constraint} {
+        if {[dict exists $widths $pulse]} {
+            lappend timing [probe::constraint $type [dict get $widths $pulse]]
+        }
+    }
+    return [list [list pin $pin [list group timing {} $timing]]]
+}

@@ -1,0 +1,117 @@
+# Boundary searches of constraint arcs
+
+# A search looks for the greatest x (ps) at which a probe still captures the
+# new level, given that it captures at every x below that boundary and not
+# above it. Each probe ends captured, kept (the old level) or disturbed
+# (neither rail). The history is a list of {x outcome}.
+namespace eval search {
+    # Least bracket (ps), or this share of the boundary, whichever is larger
+    variable least 2.0
+    variable share 0.02
+    # First step of the gallop from the seed (ps), and the limits on x
+    variable step 8.0
+    variable early -8000.0
+    variable late 8000.0
+    # Most probes of one search
+    variable probes 30
+}
+
+proc search::tolerance {value} {
+    variable least
+    variable share
+    return [expr {max($least, $share * abs($value))}]
+}
+
+# The greatest captured x and the least other x, with a check that no
+# capture lies above a miss
+proc search::ends {history} {
+    set captured ""
+    set missed ""
+    foreach item $history {
+        lassign $item x outcome
+        if {$outcome ni {captured kept disturbed}} {
+            error "probe at $x ps ended \"$outcome\", which is no outcome"
+        }
+        if {$outcome eq "captured"} {
+            if {$captured eq "" || $x > $captured} {
+                set captured $x
+            }
+        } elseif {$missed eq "" || $x < $missed} {
+            set missed $x
+        }
+    }
+    if {$captured ne "" && $missed ne "" && $captured > $missed} {
+        error "a probe at $captured ps captured after one at $missed ps did not, so the capture is not monotonic"
+    }
+    return [list $captured $missed]
+}
+
+# The x of the next probe, or "" when the bracket is narrow enough. The
+# gallop starts with the given step, or the default one.
+proc search::next {history seed {first ""}} {
+    variable step
+    variable early
+    variable late
+    variable probes
+    if {![llength $history]} {
+        return [expr {min(max($seed, $early), $late)}]
+    }
+    if {[llength $history] >= $probes} {
+        error "no boundary within [llength $history] probes"
+    }
+    lassign [ends $history] captured missed
+    set count [llength $history]
+    if {$first ne ""} {
+        set step $first
+    }
+
+    # Gallop away from the seed until the outcome flips
+    if {$missed eq ""} {
+        if {$captured >= $late} {
+            error "a probe at $late ps still captured, so the bracket $early to $late ps does not hold the boundary"
+        }
+        return [expr {min($captured + $step * 2 ** ($count - 1), $late)}]
+    }
+    if {$captured eq ""} {
+        if {$missed <= $early} {
+            error "a probe at $early ps did not capture, so the bracket $early to $late ps does not hold the boundary"
+        }
+        return [expr {max($missed - $step * 2 ** ($count - 1), $early)}]
+    }
+
+    # Halve the bracket
+    if {$missed - $captured <= [tolerance $captured]} {
+        return ""
+    }
+    return [expr {round(5 * ($captured + $missed)) / 10.0}]
+}
+
+# The boundary of a finished search: the greatest captured x, the least x
+# that did not capture, and the outcome there
+proc search::result {history} {
+    lassign [ends $history] captured missed
+    if {$captured eq "" || $missed eq ""} {
+        error "the search ended without a bracket"
+    }
+    if {$missed - $captured > [tolerance $captured]} {
+        error "the search ended with a bracket of [expr {$missed - $captured}] ps"
+    }
+    foreach item $history {
+        if {[lindex $item 0] == $missed} {
+            set outcome [lindex $item 1]
+        }
+    }
+    return [list $captured $missed $outcome]
+}
+
+# Judge an output level against the new and the old rail, within 10% of VDD
+proc search::outcome {low high new old vdd} {
+    set margin [expr {0.1 * $vdd}]
+    foreach {name level} [list captured $new kept $old] {
+        set rail [expr {$level * $vdd}]
+        if {abs($low - $rail) <= $margin && abs($high - $rail) <= $margin} {
+            return $name
+        }
+    }
+    return disturbed
+}

@@ -9,11 +9,11 @@ tap cell that is also the row end cap. Each cell is drawn from an xschem schemat
 a Magic Tcl layout script, extracted by `signoff extract`, and characterised with
 ngspice by the project's own Tcl characteriser.
 
-This release holds the template, the flip-flop `regcells_mxdfr_1`,
-`regcells_inv_1`, `regcells_tap_1` and `regcells_fill_1`, `_2` and `_4`. The other
-cells of the plan, the register-file block and the flip-flop's setup, hold,
-recovery, removal and pulse-width arcs are listed in `signoff/pending` until they
-are built.
+This release holds the template, the flip-flop `regcells_mxdfr_1` with its clock,
+clear, setup, hold, recovery, removal and pulse-width arcs, `regcells_inv_1`,
+`regcells_tap_1` and `regcells_fill_1`, `_2` and `_4`. The other cells of the plan and
+the register-file block are listed in `signoff/pending` until they are built.
+`doc/cells.rst` gives the datasheet figures at tt, ss and ff.
 
 | Cell | Function | Size (um) |
 |---|---|---|

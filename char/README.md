@@ -78,6 +78,9 @@ ff IQ IQN -next_state "(S&D1)|(!S&D0)" -clocked_on "CLK" -clear "!RESET_B"
 arc rising_edge -from CLK -to Q
 arc clear -from RESET_B -to Q
 arc hidden -from D0
+arc constraint -from D0
+arc recovery -from RESET_B
+arc width -from CLK
 ```
 
 | arc kind | Liberty groups |
@@ -85,8 +88,11 @@ arc hidden -from D0
 | `rising_edge` | timing (`rising_edge`) and internal power from the clock to an output |
 | `clear` | timing (`clear`) and internal power from the clear to an output, one edge only |
 | `hidden` | internal power of an input that does not move an output, one group per stored state, and its capacitance |
+| `constraint` | setup (`setup_rising`) and hold (`hold_rising`) of a data input against the clock |
+| `recovery` | recovery (`recovery_rising`) and removal (`removal_rising`) of the clear against the clock |
+| `width` | least high and low time of the clock, or least active time of the clear (`min_pulse_width`) |
 
-Every input needs a `hidden` arc or another arc that measures its capacitance. Setup, hold, recovery, removal and pulse width are not characterised yet, so the library has no constraint arcs.
+Every input needs a `hidden` arc or another arc that measures its capacitance.
 
 ## Measurements
 
@@ -121,6 +127,19 @@ A flip-flop's clock and clear arcs are measured in edge trains. One deck covers 
 | clear | a one is stored with a clock pulse and cleared with the clock low, then stored again with the clock kept high and cleared |
 | hidden | the pin moves away from its rest level, and back 3 ns after that ramp, with each stored level that it leaves alone. One deck covers one stored level and takes every slew in turn after a single preparation. Data pins move with the clock low, and the clock moves with data that stores the level already held |
 
+## Constraints
+
+Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). Each probe is a deck of its own. It stores the old level with a clock pulse, then moves the pin with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD. The search gallops from a seed in steps of 8 ps or a tenth of the slower ramp, doubling each time, until the outcome flips, and then halves the bracket until it is 2 ps or 2% of the boundary wide. The grid points of one row run along the clock axis in turn, each seeded from the boundary before it. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run.
+
+| group | value |
+|---|---|
+| `setup_rising` | the latest capturing x, negated, so a pulsed input that may change after the edge has a negative setup |
+| `hold_rising` | the earliest x that keeps the old level; a disturbed output there stops the run |
+| `recovery_rising`, `removal_rising` | the same for the release of the clear, around an edge that stores a one |
+| `min_pulse_width` | the least width between 50% points at the heaviest load, with sharp edges: the clock high while storing either level, low between two edges that store each level in turn, and the clear active on a stored one with the clock low and high |
+
+For each edge of a data input, one side state is taken for each level that the edge can store, so a select pin has a case storing a one and one storing a zero, and each table holds the greatest value over its cases.
+
 Hidden-pin energies of a few fJ depend on the history of floating nodes, so they differ from those of a deck of their own by up to 0.55 fJ (the S fall with Q high at ss).
 
 A unit test compares one train with separate single-edge decks run with the former settings (reltol 1e-5, 10 ps steps, preparation for the heaviest load) on the extracted netlist at ss, and requires the delays to agree within 1% or 1 ps and the energies within 1%.
@@ -137,7 +156,11 @@ The longest transient step of these runs is 50 ps at every slew, because the ste
 
 `verilog.tcl` writes one module per cell. Path delays are `cell_rise` and `cell_fall` at 0.0186 ns input slew and 0.0234 pF load. Cells without pins become empty modules with an empty `specify` block.
 
-A cell with an `ff` group gets a state register, which an `always` block sets from `next_state` on the clock edge and clears while the clear is asserted. Its clock path names `next_state` as data source, as in `(posedge CLK => (Q : ...))`, and its clear path is `(negedge RESET_B => (Q : 1'b0))`. The clear has only a `cell_fall` table, so its entry is given as both delays. The models hold no timing checks yet.
+A cell with an `ff` group gets a state register, which an `always` block sets from `next_state` on the clock edge and clears while the clear is asserted. Its clock path names `next_state` as data source, as in `(posedge CLK => (Q : ...))`, and its clear path is `(negedge RESET_B => (Q : 1'b0))`. The clear has only a `cell_fall` table, so its entry is given as both delays. Setup, hold, recovery, removal and pulse widths become `$setuphold`, `$recrem` and `$width` checks with the entry at the first index point of both axes, and a violation makes the stored state unknown.
+
+## Datasheet
+
+`tclsh char/datasheet.tcl OUT.rst TT.lib SS.lib FF.lib` writes `doc/cells.rst` from the three libraries (`make datasheet`, and `make views` copies it). A figure that the libraries lack stops the script.
 
 ## Adding an arc kind
 
