@@ -82,3 +82,16 @@ test "log: a cell's wall time spans its first start and last end in either order
         same "corner typ: 14 transients, 2 decks, 2.00 s CPU" [lindex $lines end] "corner total for $order"
     }
 }
+
+test "harness: a variable given twice is restored to its value before" {
+    set ::env(REGCELLS_HARNESS_PROBE) before
+    with_env {REGCELLS_HARNESS_PROBE one REGCELLS_HARNESS_PROBE two} {
+        same two $::env(REGCELLS_HARNESS_PROBE) "value inside"
+    }
+    same before $::env(REGCELLS_HARNESS_PROBE) "value after"
+    unset ::env(REGCELLS_HARNESS_PROBE)
+    with_env {REGCELLS_HARNESS_PROBE one REGCELLS_HARNESS_PROBE two} {}
+    if {[info exists ::env(REGCELLS_HARNESS_PROBE)]} {
+        error "a variable that was not set stays set"
+    }
+}

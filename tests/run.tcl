@@ -80,7 +80,14 @@ proc with_env {env script} {
         set ::env($key) $value
     }
     set code [catch {uplevel 1 $script} result options]
+
+    # Restore in reverse order, so a key given twice ends at its first saved value
+    set pairs {}
     foreach {key old} $saved {
+        set pairs [linsert $pairs 0 [list $key $old]]
+    }
+    foreach pair $pairs {
+        lassign $pair key old
         if {[llength $old]} {
             set ::env($key) [lindex $old 0]
         } else {
