@@ -41,10 +41,11 @@ proc arcs::hidden::when {description stored} {
 }
 
 # Times (s) of one deck: after the preparation, the pin moves away and back
-# at each slew in turn, and every move has the load's settling time. Unless
-# the pin is the clock, a clock pulse that stores the same level comes before
-# each slew after the first, because the first data move after a clock cycle
-# cost 2 fJ more than the next ones, by charge sharing in the evaluation stack.
+# at each slew in turn, and every move has the load's settling time. A data
+# pin first moves away and back once with a sharp edge, because the first
+# move after a clock pulse cost up to 2 fJ more than the next ones, by
+# charge sharing in the evaluation stack, and a data pin moves more often
+# than the clock in a held state.
 proc arcs::hidden::train {description pin case slews} {
     set load [lindex $library::loads 0]
     set settle [flop::settling $load]
@@ -54,14 +55,15 @@ proc arcs::hidden::train {description pin case slews} {
     set time [dict get $prepared ready]
     set pulses {}
     set windows {}
+    lassign [flop::clear $description] clear active
+    if {$pin ni [list $clock $clear]} {
+        set rest [dict get $case rest]
+        set back [expr {$time + $sharp + $settle}]
+        lappend pulses [list $pin $time $sharp [expr {!$rest}]] [list $pin $back $sharp $rest]
+        set time [expr {$back + $sharp + $settle}]
+    }
     set index 0
     foreach slew $slews {
-        if {$index && $pin ne $clock} {
-            set rise [expr {$time + $flop::pause}]
-            set fall [expr {$rise + $sharp + $flop::clock_high}]
-            lappend pulses [list $clock $rise $sharp 1] [list $clock $fall $sharp 0]
-            set time [expr {$fall + $sharp + $flop::pause}]
-        }
         set ramp [expr {$slew * 1e-9 / 0.6}]
         set back [expr {$time + $ramp + $settle}]
         set stop [expr {$back + $ramp + $settle}]

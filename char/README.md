@@ -125,7 +125,7 @@ A flip-flop's clock and clear arcs are measured in edge trains. One deck covers 
 |---|---|
 | clock to output | every data state that stores the new level. Cases of both output edges take turns, so each edge captures a change from the level stored by the edge before. Where the next case would find its own level stored already, a capture from that case's prior state (one data pin flipped) comes first. The data moves 1 ns before the measured clock edge, the clock stays high until the window ends, and it is low for at least 3 ns before each measured edge, because after 1.5 ns the fall delay at ss was 5.5 ps shorter. For the multiplexed flip-flop these are four states for each edge, both select levels with both levels of the unselected input |
 | clear | a one is stored with a clock pulse and cleared with the clock low, then stored again with the clock kept high and cleared |
-| hidden | the pin moves away from its rest level, and back 3 ns after that ramp, with each stored level that it leaves alone. One deck covers one stored level and takes every slew in turn after a single preparation. Data pins move with the clock low, and the clock moves with data that stores the level already held |
+| hidden | the pin moves away from its rest level, and back 3 ns after that ramp, with each stored level that it leaves alone. One deck covers one stored level and takes every slew in turn after a single preparation. A data pin first moves away and back once with a sharp edge, so each measured move follows one of its own rather than a clock pulse, which on D0 costs about 1.5 fJ more. Data pins move with the clock low, and the clock moves with data that stores the level already held |
 
 ## Constraints
 
@@ -140,7 +140,7 @@ Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, mi
 
 For each edge of a data input, one side state is taken for each level that the edge can store, so a select pin has a case storing a one and one storing a zero, and each table holds the greatest value over its cases.
 
-Hidden-pin energies of a few fJ depend on the history of floating nodes, so they differ from those of a deck of their own by up to 0.55 fJ (the S fall with Q high at ss).
+Hidden-pin energies of a few fJ depend on the history of floating nodes. On the first drawn cell, a train with a clock pulse between slews moved them by up to 0.55 fJ against a deck of their own for each slew (the S fall with Q high at ss). The first move of D0 after a clock pulse, with Q low, cost 1.67 fJ at tt where a later move returned 0.37 fJ, and sign-off's runs see the later one.
 
 A unit test compares one train with separate single-edge decks run with the former settings (reltol 1e-5, 10 ps steps, preparation for the heaviest load) on the extracted netlist at ss, and requires the delays to agree within 1% or 1 ps and the energies within 1%.
 
