@@ -53,13 +53,13 @@ proc arcs::hidden::train {description pin case slews} {
     set clock [flop::clock $description]
     set prepared [flop::prepare $description [dict get $case data] $load]
     set time [dict get $prepared ready]
-    set pulses {}
+    set moves {}
     set windows {}
     lassign [flop::clear $description] clear active
     if {$pin ni [list $clock $clear]} {
         set rest [dict get $case rest]
         set back [expr {$time + $sharp + $settle}]
-        lappend pulses [list $pin $time $sharp [expr {!$rest}]] [list $pin $back $sharp $rest]
+        lappend moves [list $pin $time $sharp [expr {!$rest}]] [list $pin $back $sharp $rest]
         set time [expr {$back + $sharp + $settle}]
     }
     set index 0
@@ -71,7 +71,7 @@ proc arcs::hidden::train {description pin case slews} {
         set time $stop
         incr index
     }
-    return [dict create prepared $prepared pulses $pulses windows $windows stop $time]
+    return [dict create prepared $prepared moves $moves windows $windows stop $time]
 }
 
 proc arcs::hidden::measure_lines {description pin away back stop} {
@@ -163,7 +163,7 @@ proc arcs::hidden::jobs {context arc} {
         set stop [dict get $train stop]
 
         # Move the pin away from its rest level and back at each slew
-        set all [list {*}[dict get $prepared ramps] {*}[dict get $train pulses]]
+        set all [list {*}[dict get $prepared ramps] {*}[dict get $train moves]]
         set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]"]
         set points {}
         foreach window [dict get $train windows] {

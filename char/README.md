@@ -129,7 +129,7 @@ A flip-flop's clock and clear arcs are measured in edge trains. One deck covers 
 
 ## Constraints
 
-Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). Each probe is a deck of its own. It stores the old level with a clock pulse, then moves the pin with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD. The search gallops from a seed in steps of 8 ps or a tenth of the slower ramp, doubling each time, until the outcome flips, and then halves the bracket until it is 2 ps or 2% of the boundary wide. The grid points of one row run along the clock axis in turn, each seeded from the boundary before it. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run.
+Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). Each probe is a deck of its own. A setup probe stores the old level with a clock pulse, and a hold probe stores the new level and then sets the old data up. The pin then moves to the new level with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD. The search gallops from a seed in steps of 8 ps or a tenth of the slower ramp, doubling each time, until the outcome flips, and then halves the bracket until it is 2 ps or 2% of the boundary wide. The grid points of one row run along the clock axis in turn, each seeded from the boundary before it. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run.
 
 | group | value |
 |---|---|
