@@ -104,13 +104,18 @@ views: all
 	cp $(VERILOG) verilog/regcells.v
 	cp $(DATASHEET) doc/cells.rst
 
-# Datasheet from the tt, ss and ff libraries, in that order
+# Datasheet from the tt, ss and ff libraries, in that order, with each gate
+# beside the kit cell that it replaces at the load of its target
 datasheet: $(DATASHEET)
+
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
+KIT_PAIRS := -pair regcells_inv_1 sg13g2_inv_1 0.0234
 
 $(DATASHEET): $(BUILD)/lib/.done char/datasheet.tcl char/verilog.tcl
 	@mkdir -p $(@D)
 	tclsh char/datasheet.tcl $@ \
-	    $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(BUILD)/lib/$(corner)/regcells_$(corner).lib)
+	    $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(BUILD)/lib/$(corner)/regcells_$(corner).lib) \
+	    -kit $(foreach corner,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,$(KIT_LIB)_$(corner).lib) $(KIT_PAIRS)
 
 # Compare the flip-flop with the kit pair at the three corners
 COMPARE := $(CORNERS:%=$(BUILD)/compare/%.txt)

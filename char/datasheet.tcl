@@ -175,6 +175,119 @@ proc datasheet::gate_rows {cell} {
     return $rows
 }
 
+# Entry of a table at a slew on its index and a load between two of its
+# points, interpolated linearly along the load
+proc datasheet::at_load {table slew load what} {
+    set template [lindex $table 2 0]
+    set variables {input_net_transition total_output_net_capacitance}
+    if {[dict exists $verilog::templates $template]} {
+        set variables [dict get $verilog::templates $template]
+    }
+    if {[lsort $variables] ne {input_net_transition total_output_net_capacitance}} {
+        error "$what: template $template has the axes [join $variables {, }]"
+    }
+    if {[catch {liberty::lookup $table} found]} {
+        error "$what: $found"
+    }
+    set rows [dict get $found values]
+    if {[llength $rows] != [llength [dict get $found index_1]]
+            || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+            || [llength [lindex $rows 0]] != [llength [dict get $found index_2]]} {
+        error "$what: values are not [llength [dict get $found index_1]] rows of [llength [dict get $found index_2]]"
+    }
+
+    # Put the slew on rows and the load on columns
+    if {[lindex $variables 0] eq "total_output_net_capacitance"} {
+        set slews [dict get $found index_2]
+        set loads [dict get $found index_1]
+        set columns {}
+        for {set column 0} {$column < [llength $slews]} {incr column} {
+            lappend columns [lmap row $rows {lindex $row $column}]
+        }
+        set rows $columns
+    } else {
+        set slews [dict get $found index_1]
+        set loads [dict get $found index_2]
+    }
+    set row [verilog::position $slews $slew "$what slew index"]
+    set values [lindex $rows $row]
+
+    # Interpolate between the two load points around the load
+    for {set index 0} {$index < [llength $loads] - 1} {incr index} {
+        set low [lindex $loads $index]
+        set high [lindex $loads [expr {$index + 1}]]
+        if {$load >= $low * (1 - 1e-9) && $load <= $high * (1 + 1e-9)} {
+            set share [expr {($load - $low) / ($high - $low)}]
+            set first [lindex $values $index]
+            return [expr {$first + $share * ([lindex $values [expr {$index + 1}]] - $first)}]
+        }
+    }
+    error "$what: load $load lies outside the load index ([join $loads {, }])"
+}
+
+# Slower of the rise and fall delays of every timing group of an output
+# related to a pin, at the datasheet's slew and a load
+proc datasheet::slowest {cell output related load} {
+    set name [lindex $cell 2 0]
+    set pin [pin $cell $output]
+    set found {}
+    foreach timing [liberty::groups $pin timing] {
+        if {[liberty::value $timing related_pin] ne $related
+                || [liberty::value $timing timing_type combinational] ne "combinational"} {
+            continue
+        }
+        foreach type {cell_rise cell_fall} {
+            set what "$name $related to $output $type"
+            set group [only [liberty::groups $timing $type] $what]
+            lappend found [at_load $group $verilog::slew $load $what]
+        }
+    }
+    if {![llength $found]} {
+        error "$name has no combinational timing of $output related to $related"
+    }
+    return [tcl::mathfunc::max {*}$found]
+}
+
+# Rows of the cells set beside the kit cells they replace, at each pair's load
+proc datasheet::kit_rows {libraries paths kits kit_paths pairs} {
+    set rows {}
+    foreach {name kitname load} $pairs {
+        set arcs {}
+        set cell [cell [lindex $libraries 0] $name]
+        foreach pin [liberty::groups $cell pin] {
+            if {[liberty::value $pin direction] ne "output"} {
+                continue
+            }
+            foreach timing [liberty::groups $pin timing] {
+                set arc [list [lindex $pin 2 0] [liberty::value $timing related_pin]]
+                if {$arc ni $arcs} {
+                    lappend arcs $arc
+                }
+            }
+        }
+        if {![llength $arcs]} {
+            error "$name has no timing to set beside $kitname"
+        }
+        foreach arc $arcs {
+            lassign $arc output related
+            set row [list "``$name``" "``$kitname``" "$related to $output" [format %g [expr {$load * 1000}]]]
+            foreach library $libraries path $paths kit $kits kit_path $kit_paths {
+                set verilog::templates [verilog::templates $library]
+                if {[catch {slowest [cell $library $name] $output $related $load} mine]} {
+                    error "$path: $mine"
+                }
+                set verilog::templates [verilog::templates $kit]
+                if {[catch {slowest [cell $kit $kitname] $output $related $load} theirs]} {
+                    error "$kit_path: $theirs"
+                }
+                lappend row [format %.1f [expr {$mine * 1000}]] [format %.1f [expr {$theirs * 1000}]]
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
 # One figure of a cell in every corner, as text
 proc datasheet::figures {libraries paths cellname row} {
     lassign $row label unit scale digits command
@@ -235,7 +348,7 @@ proc datasheet::table {header rows} {
     return [join $lines \n]
 }
 
-proc datasheet::page {paths} {
+proc datasheet::page {paths {kit_paths {}} {pairs {}}} {
     variable corners
     variable pins
     set libraries {}
@@ -325,10 +438,32 @@ proc datasheet::page {paths} {
     }
     set gate_table [table [list Cell Figure Unit {*}$corners] $rows]
 
+    # Set the gates beside the kit cells
+    set kit_table ""
+    if {[llength $pairs]} {
+        set kits {}
+        foreach corner $corners path $kit_paths {
+            lappend kits [load $path]
+            puts "datasheet: read the kit's $corner from $path"
+        }
+        set header [list Cell "Kit cell" Arc "Load (fF)"]
+        foreach corner $corners {
+            lappend header "$corner (ps)" "$corner, kit (ps)"
+        }
+        set rows [kit_rows $libraries $paths $kits $kit_paths $pairs]
+        incr count [expr {2 * [llength $corners] * [llength $rows]}]
+        set kit_table [table $header $rows]
+    }
+
     # Write the page
     set slew [format %g [expr {$verilog::slew * 1000}]]
     set load [format %g [expr {$verilog::load * 1000}]]
-    set text ".. Generated by char/datasheet.tcl from [join [lrange $paths 0 end-1] {, }] and [lindex $paths end]; do not edit.\n\n"
+    set sources "[join [lrange $paths 0 end-1] {, }] and [lindex $paths end]"
+    if {[llength $pairs]} {
+        set names [lmap path $kit_paths {file tail $path}]
+        append sources ", with the kit's [join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+    }
+    set text ".. Generated by char/datasheet.tcl from $sources; do not edit.\n\n"
     append text "Cell datasheet\n==============\n\n"
     append text "``$flopname`` is a flip-flop with a two-input multiplexer in front of its data and an active-low clear. "
     append text "On each rising edge of CLK, Q takes D1 if S is high and D0 if S is low. "
@@ -350,16 +485,59 @@ proc datasheet::page {paths} {
         append text "Delays of the other cells with pins are given at the same transition and load.\n\n"
         append text "$gate_table\n"
     }
+    if {$kit_table ne ""} {
+        append text "\nBeside the kit\n--------------\n\n"
+        append text "Each cell below replaces the kit cell beside it. "
+        append text "Every figure is the slower of the rise and fall delays of the arc at an input transition of $slew ps "
+        append text "and the load given, where the kit's figure is taken from its own Liberty library of the same corner. "
+        append text "A kit arc with several state conditions gives its slowest. "
+        append text "A load between two points of a table is interpolated linearly.\n\n"
+        append text "$kit_table\n"
+    }
     return [list $text $count]
 }
 
 proc datasheet::main {argv} {
-    if {[llength $argv] != 4} {
-        error "usage: tclsh char/datasheet.tcl OUT.rst LIB_TT LIB_SS LIB_FF"
+    set usage "usage: tclsh char/datasheet.tcl OUT.rst LIB_TT LIB_SS LIB_FF ?-kit KIT_TT KIT_SS KIT_FF (-pair CELL KIT_CELL LOAD)...?"
+    if {[llength $argv] < 4} {
+        error $usage
     }
     set target [lindex $argv 0]
-    set paths [lrange $argv 1 end]
-    lassign [page $paths] text count
+    set paths [lrange $argv 1 3]
+
+    # Read the kit's libraries and the cells to set beside its own
+    set kit_paths {}
+    set pairs {}
+    set rest [lrange $argv 4 end]
+    while {[llength $rest]} {
+        switch -- [lindex $rest 0] {
+            -kit {
+                if {[llength $rest] < 4 || [llength $kit_paths]} {
+                    error $usage
+                }
+                set kit_paths [lrange $rest 1 3]
+                set rest [lrange $rest 4 end]
+            }
+            -pair {
+                if {[llength $rest] < 4} {
+                    error $usage
+                }
+                lassign [lrange $rest 1 3] name kitname load
+                if {![string is double -strict $load] || $load <= 0} {
+                    error "-pair $name $kitname: load \"$load\" is no positive number"
+                }
+                lappend pairs $name $kitname $load
+                set rest [lrange $rest 4 end]
+            }
+            default {
+                error $usage
+            }
+        }
+    }
+    if {[llength $pairs] && ![llength $kit_paths]} {
+        error "-pair needs -kit"
+    }
+    lassign [page $paths $kit_paths $pairs] text count
 
     file mkdir [file dirname $target]
     set fh [open $target.part w]

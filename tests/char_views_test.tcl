@@ -269,3 +269,86 @@ test "datasheet: a flip-flop other than the one described is refused" {
         exec tclsh char/datasheet.tcl $viewcases::scratch/swapped.rst $typical $path $fast
     }
 }
+
+# A second A-to-Y group of small_inv whose fall is slower than the first group's rise
+namespace eval viewcases {
+    variable slow_group {      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!B";
+        cell_rise (LOAD_FIRST_2x2) {
+          index_1 ("0.001, 0.0234");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.0101, 0.0201", \
+            "0.0301, 0.0401" \
+          );
+        }
+        cell_fall (LOAD_FIRST_2x2) {
+          index_1 ("0.001, 0.0234");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.0302, 0.0502", \
+            "0.1102, 0.1302" \
+          );
+        }
+      }
+}
+}
+
+test "datasheet: a gate beside a kit cell, interpolated along the load in either axis order" {
+    set out $viewcases::scratch/kit.rst
+    set output [exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries \
+        -kit {*}$viewcases::libraries -pair small_inv small_inv 0.0122]
+    if {![regexp {wrote 81 figures of 3 corners} $output]} {
+        error "datasheet output: $output"
+    }
+    set text [readfile $out]
+    if {[string first "with the kit's char_small_ff_checks_tt.lib, char_small_ff_checks_ss.lib and char_small_ff_checks_ff.lib; do not edit." [lindex [split $text \n] 0]] < 0} {
+        error "first line does not name the kit's libraries"
+    }
+
+    # Halfway between the loads: tt (load first) 23.1 + 30 ps rise, ss (slew first) 73.0 + 30, ff -1.8 + 30
+    set rows [lsearch -all -inline -exact -index 1 [viewcases::rows $text] ``small_inv``]
+    same {{``small_inv`` ``small_inv`` {A to Y} 12.2 53.1 53.1 103.0 103.0 28.2 28.2}} $rows "kit rows"
+}
+
+test "datasheet: the kit's slowest group and edge, in either group order" {
+    set out $viewcases::scratch/kit_slow.rst
+    lassign $viewcases::libraries typical slow fast
+    set head "    pin (Y) \{\n      direction : \"output\";\n      function : \"!A\";\n"
+    set tail "          );\n        \}\n      \}\n    \}\n  \}\n  cell (small_mxdfr) \{"
+    set first [viewcases::writefile $viewcases::scratch/kit_first_tt.lib \
+        [viewcases::edit $typical $head "$head$viewcases::slow_group"]]
+    set second [viewcases::writefile $viewcases::scratch/kit_second_tt.lib \
+        [viewcases::edit $typical $tail [string map [list "      \}\n    \}\n  \}\n  cell" "      \}\n$viewcases::slow_group    \}\n  \}\n  cell"] $tail]]]
+
+    # The slow group's fall halfway is 30.2 + 40 ps, above the first group's rise of 53.1 ps
+    foreach kit [list $first $second] {
+        exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries -kit $kit $slow $fast -pair small_inv small_inv 0.0122
+        set rows [lsearch -all -inline -exact -index 1 [viewcases::rows [readfile $out]] ``small_inv``]
+        same {{``small_inv`` ``small_inv`` {A to Y} 12.2 53.1 70.2 103.0 103.0 28.2 28.2}} $rows "kit rows from [file tail $kit]"
+    }
+}
+
+test "datasheet: a kit pair with a missing cell, a load off the index or no kit is refused" {
+    set out $viewcases::scratch/kit_bad.rst
+    lassign $viewcases::libraries typical slow fast
+    fails {char_small_ff_checks_tt.lib: no cell nokit_inv|cell nokit_inv} {
+        exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries -kit {*}$viewcases::libraries -pair small_inv nokit_inv 0.0122
+    }
+    fails {load 0.05 lies outside the load index \(0.001, 0.0234\)} {
+        exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries -kit {*}$viewcases::libraries -pair small_inv small_inv 0.05
+    }
+    fails {-pair needs -kit} {
+        exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries -pair small_inv small_inv 0.0122
+    }
+    fails {load "0.0l22" is no positive number} {
+        exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries -kit {*}$viewcases::libraries -pair small_inv small_inv 0.0l22
+    }
+    fails {nokit_ss.lib: no such file} {
+        exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries -kit $typical $viewcases::scratch/nokit_ss.lib $fast \
+            -pair small_inv small_inv 0.0122
+    }
+}
