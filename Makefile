@@ -5,7 +5,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := regcells_mxdfr_1 regcells_inv_1 regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
+CELLS := regcells_mxdfr_1 regcells_rmux2_1 regcells_inv_1 regcells_buf_2 regcells_nand2_1 regcells_nor2_1 \
+    regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CONFIG := signoff/regcells.toml
 
@@ -63,7 +64,7 @@ $(BUILD)/extracted/.done: $(SCHEMATICS) $(LAYOUTS) $(CONFIG)
 	touch $@
 
 # Route one row of every row cell to check that the router reaches each pin
-ROW_CELLS := regcells_mxdfr_1 regcells_inv_1
+ROW_CELLS := regcells_mxdfr_1 regcells_rmux2_1 regcells_inv_1 regcells_buf_2 regcells_nand2_1 regcells_nor2_1
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 $(BUILD)/pin_access/report.txt: $(LEF) tech/pin_access.tcl
@@ -109,7 +110,8 @@ views: all
 datasheet: $(DATASHEET)
 
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
-KIT_PAIRS := -pair regcells_inv_1 sg13g2_inv_1 0.0234
+KIT_PAIRS := -pair regcells_rmux2_1 sg13g2_mux2_1 0.0234 -pair regcells_inv_1 sg13g2_inv_1 0.0234 -pair regcells_buf_2 sg13g2_buf_2 0.0648 \
+    -pair regcells_nand2_1 sg13g2_nand2_1 0.0234 -pair regcells_nor2_1 sg13g2_nor2_1 0.0234
 
 $(DATASHEET): $(BUILD)/lib/.done char/datasheet.tcl char/verilog.tcl
 	@mkdir -p $(@D)

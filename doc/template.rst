@@ -66,6 +66,12 @@ both orientations.
    * - Edge keep-out
      - Activ 0.105, GatPoly 0.09 and signal Metal1 0.09 from every cell edge
 
+Magic draws pSD 0.30 around every PMOS gate. Where the PMOS Activ starts below
+y = 1.99, that pSD reaches below the band, and a PMOS gate closer than 0.455 to the
+cell's side then leaves pSD 0.30 from the same pSD of a mirrored neighbour, short of
+the 0.31 of pSD.b. Keep such a gate 0.455 from the side, or start its Activ at 1.99
+or above.
+
 The NMOS diffusion contacts sit 0.45 above the VSS rail's centre, so that their
 Metal1 clears the rail by 0.18 (M1.b). The PMOS limit of 3.06 keeps the pSD that
 Magic draws 0.30 around each PMOS gate inside the cell. Where it crossed the VDD
@@ -119,8 +125,17 @@ router can run Metal2 through a cell only on the other tracks.
    * - ``regcells_mxdfr_1``
      - 0 to 38
      - 2 to 38
+   * - ``regcells_rmux2_1``
+     - 0 to 9
+     - 5
    * - ``regcells_inv_1``
      - 0 to 2
+     - none
+   * - ``regcells_buf_2``
+     - 0 to 4
+     - none
+   * - ``regcells_nand2_1``, ``regcells_nor2_1``
+     - 0 to 3
      - none
    * - ``regcells_tap_1``, ``regcells_fill_1``, ``_2``, ``_4``
      - 0 to 3 at most

@@ -278,7 +278,9 @@ proc regcells::fill {name sites} {
 # Draw a row of devices that share diffusion, left to right from x
 # Items: {contact NET}, {gate NET W ?L?} and {gap ?SPACE?}. An NMOS row sits
 # on nmos_bottom and a PMOS row hangs from pmos_top. Returns a dict of the
-# gate and contact positions, so that the cell script can wire them.
+# gate and contact positions, so that the cell script can wire them. Each
+# contact item is one contact next to the rail side; a wide device that needs
+# a full column adds it with diff_contact.
 proc regcells::chain {type x items} {
     variable nmos_bottom
     variable pmos_top

@@ -7,7 +7,9 @@ test "cells: every description in cells/ loads" {
         set description [cell::load cells $name]
         lappend found $name [dict get $description kind]
     }
-    same {regcells_fill_1 filler regcells_fill_2 filler regcells_fill_4 filler regcells_inv_1 combinational regcells_mxdfr_1 sequential regcells_tap_1 tap} $found
+    same [list {*}{regcells_buf_2 combinational regcells_fill_1 filler regcells_fill_2 filler regcells_fill_4 filler
+        regcells_inv_1 combinational regcells_mxdfr_1 sequential regcells_nand2_1 combinational
+        regcells_nor2_1 combinational regcells_rmux2_1 combinational regcells_tap_1 tap}] $found
 }
 
 test "cells: inverter pins, ports and areas" {

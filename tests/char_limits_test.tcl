@@ -66,6 +66,25 @@ test "window: shortest step for short ramps, ten picoseconds for long ones" {
     near 3.1e-12 [dict get [arcs::combinational::window 0.0186] step] 1e-9 "step at 18.6 ps"
     near 1e-11 [dict get [arcs::combinational::window 2.5074] step] 1e-9 "step at 2.5 ns"
     near [expr {50e-12 + 2.5074e-9 / 0.6 + 3e-9 + 12e-9}] [dict get [arcs::combinational::window 2.5074] stop] 1e-9 "stop at 2.5 ns"
+    near [expr {50e-12 + 2.5074e-9 / 0.6 + 3e-9 + 0.04e-9}] [dict get [arcs::combinational::window 2.5074 0.001] stop] 1e-9 \
+        "stop at 2.5 ns and 1 fF"
+}
+
+test "window: each load of a deck gets its own transient and stop time" {
+    set description [cell::load cells regcells_inv_1]
+    set context [dict create cell $description corner [corners::get typ_1p20V_25C] prefix inv netlist inv.spice]
+    set job [lindex [arcs::combinational::jobs $context {kind combinational from A to Y}] 0]
+    set stops [dict get $job stops]
+    same [llength $library::loads] [llength $stops] "stop times"
+    foreach load $library::loads stop $stops {
+        near [dict get [arcs::combinational::window 0.0186 $load] stop] $stop 1e-9 "stop at $load pF"
+    }
+    set deck [dict get $job deck]
+    same [llength $library::loads] [regexp -all -line {^tran } $deck] "transients in the deck"
+    set last [lindex $stops end]
+    if {[lindex $stops 0] >= $last / 3} {
+        error "the lightest load stops at [lindex $stops 0] s, the heaviest at $last s"
+    }
 }
 
 test "log: a cell's wall time spans its first start and last end in either order" {

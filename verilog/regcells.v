@@ -7,6 +7,19 @@
 `timescale 1ns/1ps
 
 `celldefine
+module regcells_buf_2 (X, A);
+	output X;
+	input A;
+
+	buf (X, A);
+
+	specify
+		(A => X) = (0.074, 0.076);
+	endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module regcells_fill_1 ();
 
 	specify
@@ -78,6 +91,49 @@ module regcells_mxdfr_1 (Q, D0, D1, S, CLK, RESET_B);
 		$width(negedge CLK, 0.308, 0, notifier);
 		$recrem(posedge RESET_B, posedge CLK, -0.340, 0.344, notifier);
 		$width(negedge RESET_B, 0.184, 0, notifier);
+	endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module regcells_nand2_1 (Y, A, B);
+	output Y;
+	input A, B;
+
+	assign Y = ~(((A & B)));
+
+	specify
+		(A => Y) = (0.083, 0.103);
+		(B => Y) = (0.085, 0.106);
+	endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module regcells_nor2_1 (Y, A, B);
+	output Y;
+	input A, B;
+
+	assign Y = ~(((A | B)));
+
+	specify
+		(A => Y) = (0.159, 0.072);
+		(B => Y) = (0.155, 0.069);
+	endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module regcells_rmux2_1 (X, A0, A1, S);
+	output X;
+	input A0, A1, S;
+
+	assign X = (((S & A1)) | ((~(S) & A0)));
+
+	specify
+		(A0 => X) = (0.133, 0.139);
+		(A1 => X) = (0.123, 0.128);
+		(S => X) = (0.160, 0.158);
 	endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ C {iopin.sym} -200 -200 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -200 400 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1
 l=0.13u
-w=1.12u
+w=1.19u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -19,7 +19,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MP2
 l=0.13u
-w=1.12u
+w=1.19u
 ng=1
 m=1
 model=sg13_lv_pmos

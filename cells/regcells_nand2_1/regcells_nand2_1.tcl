@@ -8,7 +8,7 @@ regcells::frame
 # Devices
 # B sits at the VSS end of the NMOS stack and A next to Y, as in the kit cell.
 set nmos [regcells::chain n 0.30 {{contact VSS} {gate B 0.89} {gap 0.38} {gate A 0.89} {contact Y}}]
-set pmos [regcells::chain p 0.30 {{contact Y} {gate B 1.12} {contact VDD} {gate A 1.12} {contact Y}}]
+set pmos [regcells::chain p 0.30 {{contact Y} {gate B 1.19} {contact VDD} {gate A 1.19} {contact Y}}]
 
 # Join each NMOS gate to the PMOS gate above it
 foreach gate [dict get $nmos gates] {

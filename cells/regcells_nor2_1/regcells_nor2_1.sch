@@ -27,7 +27,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1
 l=0.13u
-w=0.42u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -35,7 +35,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2
 l=0.13u
-w=0.42u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -7,7 +7,7 @@ regcells::frame
 
 # Devices
 # B sits at the Y end of the PMOS stack, as in the kit cell.
-set nmos [regcells::chain n 0.30 {{contact VSS} {gate A 0.42} {contact Y} {gate B 0.42} {contact VSS}}]
+set nmos [regcells::chain n 0.30 {{contact VSS} {gate A 0.74} {contact Y} {gate B 0.74} {contact VSS}}]
 set pmos [regcells::chain p 0.30 {{contact VDD} {gate A 1.19} {gap 0.38} {gate B 1.19} {contact Y}}]
 
 # Join each NMOS gate to the PMOS gate above it
@@ -17,10 +17,10 @@ foreach gate [dict get $nmos gates] {
 }
 
 # Rails
-regcells::diff_contact ndiffc 0.37 0.43 0.71
-regcells::rect metal1 0.37 0 0.53 0.76
-regcells::diff_contact ndiffc 1.39 0.43 0.71
-regcells::rect metal1 1.39 0 1.55 0.76
+regcells::diff_contact ndiffc 0.37 0.43 0.99
+regcells::rect metal1 0.37 0 0.53 1.04
+regcells::diff_contact ndiffc 1.39 0.43 0.99
+regcells::rect metal1 1.39 0 1.55 1.04
 regcells::diff_contact pdiffc 0.37 1.94 2.99
 regcells::rect metal1 0.37 1.89 0.53 3.36
 
@@ -33,7 +33,7 @@ regcells::poly_contact 1.62 1.47
 regcells::pin B input 1.48 1.34 1.83 1.60
 
 # Drains and output pin
-regcells::diff_contact ndiffc 0.88 0.45 0.71
+regcells::diff_contact ndiffc 0.88 0.45 0.99
 regcells::rect metal1 0.88 0.40 1.04 2.00
 regcells::diff_contact pdiffc 1.39 1.94 2.91
 regcells::rect metal1 1.39 1.78 1.55 2.96

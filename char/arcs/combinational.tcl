@@ -53,18 +53,19 @@ proc arcs::combinational::side_label {state} {
     return $label
 }
 
-# Time frame of one deck, in seconds.
+# Time frame of one transient, in seconds.
 # The input ramp lasts slew/0.6 because the index gives its 20-80% time. The
-# stop time leaves the heaviest load time to settle, so every load of the deck
-# shares it.
-proc arcs::combinational::window {slew} {
+# stop time leaves the load (pF), by default the heaviest, time to settle.
+proc arcs::combinational::window {slew {load ""}} {
     variable lead
     variable settle
     variable settle_per_farad
     variable longest_step
+    if {$load eq ""} {
+        set load [lindex $library::loads end]
+    }
     set ramp [expr {$slew * 1e-9 / 0.6}]
-    set heaviest [expr {[lindex $library::loads end] * 1e-12}]
-    set stop [expr {$lead + $ramp + $settle + $settle_per_farad * $heaviest}]
+    set stop [expr {$lead + $ramp + $settle + $settle_per_farad * $load * 1e-12}]
     set step [expr {min($longest_step, max($ramp / 10, 1e-12))}]
     return [dict create ramp $ramp stop $stop step $step]
 }
@@ -126,20 +127,25 @@ proc arcs::combinational::jobs {context arc} {
             lappend loads "cload_$node $node 0 [lindex $points 0]"
         }
 
-        # Write a deck for each slew
+        # Write a deck for each slew, with one transient for each load that
+        # stops once that load has settled
         set index 0
         foreach slew [library::pin_axis $description $from] {
             set window [window $slew]
             set step [dict get $window step]
             set levels [expr {$input eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
             set ramp [deck::ramp $from $lead [dict get $window ramp] {*}$levels]
-            set control [list "foreach load [join $points]" \
-                "alter cload_$output_node \$load" \
-                "tran [deck::number [expr {$step / 10}]] [deck::number [dict get $window stop]] 0 [deck::number $step]" \
-                "echo point \$load" \
-                {*}[measure_lines $from $to $case $window $vdd] \
-                "destroy all" \
-                end]
+            set control {}
+            set stops {}
+            foreach load $library::loads point $points {
+                set frame [window $slew $load]
+                lappend stops [dict get $frame stop]
+                lappend control "alter cload_$output_node $point" \
+                    "tran [deck::number [expr {$step / 10}]] [deck::number [dict get $frame stop]] 0 [deck::number $step]" \
+                    "echo point $point" \
+                    {*}[measure_lines $from $to $case $frame $vdd] \
+                    "destroy all"
+            }
             set spec [dict create title "$from to $to, $input, slew $slew ns" corner $corner \
                 netlist [dict get $context netlist] cell $description \
                 sources [list $ramp {*}$sides] loads $loads control $control]
@@ -147,7 +153,7 @@ proc arcs::combinational::jobs {context arc} {
                 id "[dict get $context prefix].$from-$to.$label.$input.s$index" \
                 label "$name $from>$to $label $input slew $slew" \
                 deck [deck::text $spec] points $points measures $measures transients [llength $points] \
-                case $case slew $index stop [dict get $window stop]]
+                case $case slew $index stops $stops]
             incr index
         }
     }
@@ -191,9 +197,9 @@ proc arcs::combinational::collect {context arc results} {
         set values [dict get $results $id values]
         set slew [lindex $slews [dict get $job slew]]
         set row {}
-        foreach key $points load $loads {
+        foreach key $points load $loads stop [dict get $job stops] {
             set what "$name $from>$to [side_label [dict get $case side]] [dict get $case input] slew $slew load $load"
-            lappend row [point [dict get $values $key] $case [dict get $job stop] $load $vdd $what]
+            lappend row [point [dict get $values $key] $case $stop $load $vdd $what]
         }
         dict set measured $case [dict get $job slew] $row
     }
