@@ -5,8 +5,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := regcells_mxdfr_1 regcells_rmux2_1 regcells_inv_1 regcells_buf_2 regcells_nand2_1 regcells_nor2_1 \
-    regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
+CELLS := regcells_mxdfr_1 regcells_wel_2 regcells_rmux2_1 regcells_inv_1 regcells_buf_2 regcells_nand2_1 \
+    regcells_nor2_1 regcells_tap_1 regcells_fill_1 regcells_fill_2 regcells_fill_4
+# The latch is drawn and extracted, but the characteriser has no latch arcs yet
+CHAR_CELLS := $(filter-out regcells_wel_2,$(CELLS))
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CONFIG := signoff/regcells.toml
 
@@ -64,7 +66,7 @@ $(BUILD)/extracted/.done: $(SCHEMATICS) $(LAYOUTS) $(CONFIG)
 	touch $@
 
 # Route one row of every row cell to check that the router reaches each pin
-ROW_CELLS := regcells_mxdfr_1 regcells_rmux2_1 regcells_inv_1 regcells_buf_2 regcells_nand2_1 regcells_nor2_1
+ROW_CELLS := regcells_mxdfr_1 regcells_wel_2 regcells_rmux2_1 regcells_inv_1 regcells_buf_2 regcells_nand2_1 regcells_nor2_1
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 $(BUILD)/pin_access/report.txt: $(LEF) tech/pin_access.tcl
@@ -88,7 +90,7 @@ CHARACTERISER := $(filter-out char/verilog.tcl char/datasheet.tcl char/compare.t
 $(BUILD)/lib/.done: $(BUILD)/extracted/.done $(CHARACTERISER) $(wildcard cells/*/*.char.tcl)
 	for corner in $(CORNERS); do \
 	    tclsh char/characterise.tcl --corner $$corner --netlists $(BUILD)/extracted \
-	        --out $(BUILD)/lib $(CELLS) || exit 1; \
+	        --out $(BUILD)/lib $(CHAR_CELLS) || exit 1; \
 	done
 	touch $@
 

@@ -485,6 +485,14 @@ proc datasheet::page {paths {kit_paths {}} {pairs {}}} {
         append text "Delays of the other cells with pins are given at the same transition and load.\n\n"
         append text "$gate_table\n"
     }
+    append text "\nWrite-enable select\n-------------------\n\n"
+    append text "In a register file, ``regcells_wel_2`` holds the decoded write enable of one word and drives the S pins "
+    append text "of its 16 flip-flops over about 0.3 mm of Metal3. "
+    append text "The block runs on a 2.0 ns clock, and S must settle while the clock is low, in 1.0 ns, "
+    append text "with room left for the setup of S before the next rising edge of CLK. "
+    append text "The time from the fall of GATE_N, with D valid, to the last S pin within 10% of its rail "
+    append text "is therefore held to 0.6 ns at every corner, by the ``wel_select`` row of the sign-off configuration. "
+    append text "The bench sets the extracted latch before 16 extracted flip-flops on a wire of the kit's Metal3.\n"
     if {$kit_table ne ""} {
         append text "\nBeside the kit\n--------------\n\n"
         append text "Each cell below replaces the kit cell beside it. "

@@ -125,6 +125,9 @@ router can run Metal2 through a cell only on the other tracks.
    * - ``regcells_mxdfr_1``
      - 0 to 38
      - 2 to 38
+   * - ``regcells_wel_2``
+     - 0 to 12
+     - none
    * - ``regcells_rmux2_1``
      - 0 to 9
      - 5

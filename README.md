@@ -12,7 +12,10 @@ ngspice by the project's own Tcl characteriser.
 This release holds the template, the flip-flop `regcells_mxdfr_1` with its clock,
 clear, setup, hold, recovery, removal and pulse-width arcs, the read mux
 `regcells_rmux2_1`, the gates `regcells_inv_1`, `regcells_buf_2`, `regcells_nand2_1` and `regcells_nor2_1`,
-`regcells_tap_1` and `regcells_fill_1`, `_2` and `_4`. The other cells of the plan and
+`regcells_tap_1` and `regcells_fill_1`, `_2` and `_4`. The write-enable latch
+`regcells_wel_2` is drawn, extracted and placed in the pin access row, and its
+`wel_select` bench runs in sign-off, but it has no Liberty or Verilog view yet,
+because the characteriser does not handle latches. The other cells of the plan and
 the register-file block are listed in `signoff/pending` until they are built.
 `doc/cells.rst` gives the datasheet figures at tt, ss and ff, and sets each gate beside
 the kit cell that it replaces.
@@ -20,6 +23,7 @@ the kit cell that it replaces.
 | Cell | Function | Size (um) |
 |---|---|---|
 | `regcells_mxdfr_1` | Q takes (S ? D1 : D0) at CLK rise, Q = 0 while RESET_B is low | 18.72 by 3.36 |
+| `regcells_wel_2` | Q follows D while GATE_N is low, holds while it is high | 6.24 by 3.36 |
 | `regcells_rmux2_1` | X = S ? A1 : A0 | 4.80 by 3.36 |
 | `regcells_inv_1` | Y = !A | 1.44 by 3.36 |
 | `regcells_buf_2` | X = A, double drive | 2.40 by 3.36 |
