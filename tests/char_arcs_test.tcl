@@ -6,16 +6,16 @@ namespace eval arccases {
         pins {A {direction input} B {direction input} Y {direction output function "A^B"}}]
 }
 
-# Results for every job of the XOR's A to Y arc, with side state B=slow taking twice as long
-proc arccases::results {slow} {
+# Results for every job of an arc, with the cases that a predicate picks taking twice as long
+proc arccases::fake {description arc slow} {
     variable corner
-    variable xor
     set vdd [dict get $corner vdd]
-    set context [dict create cell $xor corner $corner prefix xor2 netlist xor2.spice]
+    set name [dict get $description name]
+    set context [dict create cell $description corner $corner prefix $name netlist $name.spice]
     set results [dict create]
-    foreach job [arcs::combinational::jobs $context {kind combinational from A to Y}] {
+    foreach job [arcs::combinational::jobs $context $arc] {
         set case [dict get $job case]
-        set factor [expr {[dict get $case side B] == $slow ? 2.0 : 1.0}]
+        set factor [expr {[apply $slow $case] ? 2.0 : 1.0}]
         set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
         set values [dict create]
         set column 1
@@ -28,6 +28,12 @@ proc arccases::results {slow} {
         dict set results [dict get $job id] [dict create values $values job $job]
     }
     return [list $context $results]
+}
+
+# Results of the XOR's A to Y arc, with side state B=slow taking twice as long
+proc arccases::results {slow} {
+    variable xor
+    return [fake $xor {kind combinational from A to Y} [list {case} "expr {\[dict get \$case side B\] == $slow}"]]
 }
 
 proc arccases::timing {contributions} {
@@ -104,28 +110,10 @@ namespace eval arccases {
         pins {A {direction input} B {direction input} Y {direction output function "!(A & B)"}}]
 }
 
-# Results for every job of one mux arc, with the cases that a predicate picks taking twice as long
+# Results of one mux arc, with the cases that a predicate picks taking twice as long
 proc arccases::mux_results {from slow} {
-    variable corner
     variable mux
-    set vdd [dict get $corner vdd]
-    set context [dict create cell $mux corner $corner prefix mux2 netlist mux2.spice]
-    set results [dict create]
-    foreach job [arcs::combinational::jobs $context [list kind combinational from $from to X]] {
-        set case [dict get $job case]
-        set factor [expr {[apply $slow $case] ? 2.0 : 1.0}]
-        set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
-        set values [dict create]
-        set column 1
-        foreach point [dict get $job points] {
-            dict set values $point [dict create delay [expr {$factor * $column * 1e-11}] \
-                slew [expr {$factor * $column * 2e-11}] qsupply -1e-15 isupply 0 qinput -3e-15 iinput 0 \
-                vstart [lindex $rails 0] vfinal [lindex $rails 1]]
-            incr column
-        }
-        dict set results [dict get $job id] [dict create values $values job $job]
-    }
-    return [list $context $results]
+    return [fake $mux [list kind combinational from $from to X] $slow]
 }
 
 test "arcs: the select arc of a mux moves X only where A0 and A1 differ, in both senses" {
