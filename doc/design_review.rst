@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the library went through a design review before any design work, and a
-second reading of the plan found three more cases. This page lists each finding with its failing case,
-the fix that the library carries and the test or run that covers it. A finding whose
+The plan of the library went through a design review before any design work, a
+second reading of the plan found three more cases, and a third review followed the
+first trial of the register-file block. This page lists each finding with its failing
+case, the fix that the library carries and the test or run that covers it. A finding whose
 test does not exist yet has a row in ``signoff/pending`` under ``plan:review:N`` or
 ``plan:case:N``.
 
@@ -115,6 +116,75 @@ Findings of the first review
      - A continuous margin for each sample, bounded at mean less three sigma.
      - spec row ``late_capture_mismatch``. The sign-off run measured a mean less
        three sigma of 78.8 ps over 30 samples at tt.
+
+Findings of the third review
+----------------------------
+
+The third review read the plan after a first trial carried a plain register file
+through ORFS and after a clean-clone CI run on two cores. It worked from the committed
+Liberty files and the trial's figures, and ran no simulation or flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - CI cannot fit two cores. Characterisation alone took 155.0 CPU minutes in a
+       clean-clone CI run pinned to two cores, which lasted 107.2 minutes without the
+       latch's arcs and the block, and the 16 by 16 block adds two pin-access passes and
+       a detailed route of more than 35 minutes on four threads.
+     - high
+     - CI routes and signs off a 4 by 4 instance of the register file, and the 16 by 16
+       block moves to ``make study``. Constraint searches start from a stored state of
+       the prepared flip-flop and from seeds, several probes share one ngspice run, and
+       characterisation has a budget of 60 CPU minutes at three corners.
+     - ``.ci/run`` fails when a cell's transient count at a corner exceeds its
+       stated count (450 for ``regcells_mxdfr_1``), and prints the characterisation
+       and bench CPU minutes. The two-core minutes of a clean-clone run with the
+       block wait for the block, under ``plan:review:6``.
+   * - 16
+     - The hold of the Q-to-D0 loop is judged on the falling edge only. The committed
+       Liberty gives a D0-rise hold of 238, 154 and 386 ps against CLK-to-Q rise into
+       1 fF of 269, 183 and 445 ps (tt, ff, ss), so a hold uncertainty above about
+       20 ps puts a hold buffer on each of the 256 bits.
+     - medium
+     - The D0 hold holds on both edges, each against its own CLK-to-Q into 1 fF, by
+       50 ps plus 5% of that CLK-to-Q, at every corner.
+     - ``d0_hold`` on both edges and the block's hold-buffer count. Not built yet,
+       ``plan:review:16``.
+   * - 17
+     - ``regcells_mxdfr_4`` cannot sit between taps. ``tapcell -distance 15`` leaves
+       28.80 um between taps in a row, and four bits at the area target take about
+       50.6 um (45.9 um at the kit's packing).
+     - high, for the 4-bit cell
+     - Every row cell fits the tap gap. A wider cell carries its own ties, or the tap
+       distance grows only where LU.a and LU.b pass on a routed block that uses it.
+     - sign-off check ``routed`` with the 4-bit cell in the block. Not built yet,
+       ``plan:review:17``.
+   * - 18
+     - The enable front end races the write-enable latch at the falling clock. S of a
+       deselected word can rise while the enable cell's X2 pull-down is still live, and
+       a stored one is overwritten. The planned Liberty has no arc against the falling
+       edge, so STA cannot see it. Shown by reasoning only.
+     - high, for the enable cell
+     - The enable cell needs a hold arc of S against the falling clock edge and a margin
+       row of its own at every corner before it can be the storage bit.
+     - a bench and a row with the enable cell. Not built yet, ``plan:review:18``.
+   * - 19
+     - Drive variants would not appear in the routed block, because the resizer places a
+       stronger drive only where a net fails without it, so ``routed`` would fail once
+       they join the library, or pass and fail from one landing to the next.
+     - medium, for the drive variants
+     - The ``regcells`` platform flow places each drive variant by construction (the
+       clock root, the read-port drivers, one read port's flip-flops), and the RTL
+       stays the same for both variants.
+     - sign-off check ``routed`` with the drive variants in the block. Not built yet,
+       ``plan:review:19``.
 
 Cases of the second reading
 ---------------------------
