@@ -84,13 +84,14 @@ $(BUILD)/extracted/kit.done: $(CONFIG)
 	touch $@
 
 # Characterise the corners one after another, each on the whole worker pool
-CHARACTERISER := $(filter-out char/verilog.tcl char/datasheet.tcl char/compare.tcl,$(wildcard char/*.tcl)) \
+CHARACTERISER := $(filter-out char/verilog.tcl char/datasheet.tcl char/compare.tcl char/budget.tcl,$(wildcard char/*.tcl)) \
     $(wildcard char/arcs/*.tcl)
 
-$(BUILD)/lib/.done: $(BUILD)/extracted/.done $(CHARACTERISER) $(wildcard cells/*/*.char.tcl)
+$(BUILD)/lib/.done: $(BUILD)/extracted/.done $(CHARACTERISER) $(wildcard cells/*/*.char.tcl) \
+        $(CORNERS:%=char/seeds/regcells_%.seeds)
 	for corner in $(CORNERS); do \
 	    tclsh char/characterise.tcl --corner $$corner --netlists $(BUILD)/extracted \
-	        --out $(BUILD)/lib $(CHAR_CELLS) || exit 1; \
+	        --seeds char/seeds/regcells_$$corner.seeds --out $(BUILD)/lib $(CHAR_CELLS) || exit 1; \
 	done
 	touch $@
 
@@ -100,10 +101,15 @@ $(VERILOG): $(BUILD)/lib/.done char/verilog.tcl
 	@mkdir -p $(@D)
 	tclsh char/verilog.tcl $(BUILD)/lib/typ_1p20V_25C/regcells_typ_1p20V_25C.lib $@
 
-# Copy the built views over the committed ones
+# Copy the built views over the committed ones. The seeds are copied only
+# where they changed, because the characterisation depends on them.
 views: all
 	cp $(LEF) lef/regcells.lef
 	for corner in $(CORNERS); do cp $(BUILD)/lib/$$corner/regcells_$$corner.lib lib/; done
+	for corner in $(CORNERS); do \
+	    cmp -s $(BUILD)/lib/$$corner/regcells_$$corner.seeds char/seeds/regcells_$$corner.seeds \
+	        || cp $(BUILD)/lib/$$corner/regcells_$$corner.seeds char/seeds/; \
+	done
 	cp $(VERILOG) verilog/regcells.v
 	cp $(DATASHEET) doc/cells.rst
 

@@ -479,6 +479,13 @@ proc datasheet::page {paths {kit_paths {}} {pairs {}}} {
     append text "Delays and energies are given for an input transition of $slew ps and a load of $load fF. "
     append text "Setup, hold, recovery and removal are given for a transition of $slew ps on both the constrained pin and CLK. "
     append text "A negative setup means that the data can still change that long after the rising edge of CLK and be stored.\n\n"
+    append text "Setup, hold, recovery, removal and pulse widths are searched in ngspice on the extracted netlist of the same build, "
+    append text "to 2 ps or 2% of the figure. "
+    append text "Each search starts from a seed, the bracket that the last characterisation found, "
+    append text "which the characteriser writes beside each library and ``make views`` keeps in ``char/seeds``. "
+    append text "The seed only chooses where the first two probes go. "
+    append text "Where they do not bracket the boundary, the search gallops from there, "
+    append text "so every figure is proven by the runs of this build.\n\n"
     append text "$flop_table\n\n"
     if {[llength $gates]} {
         append text "Other cells\n-----------\n\n"

@@ -34,10 +34,14 @@ proc deck::ramp {pin start duration from to} {
 
 # A source that starts at one level and then follows ramps, each {start duration volts}
 proc deck::waveform {pin initial ramps} {
-    set node [node $pin]
     if {![llength $ramps]} {
         return [level $pin $initial]
     }
+    return [pwl $pin [points $pin $initial $ramps]]
+}
+
+# The time and level pairs of such a source
+proc deck::points {pin initial ramps} {
     set points [list 0 [number $initial]]
     set level $initial
     set free 0
@@ -50,6 +54,11 @@ proc deck::waveform {pin initial ramps} {
         set level $volts
         set free [expr {$start + $duration}]
     }
+    return $points
+}
+
+proc deck::pwl {pin points} {
+    set node [node $pin]
     return "v$node $node 0 pwl([join $points])"
 }
 

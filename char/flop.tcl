@@ -18,6 +18,9 @@ namespace eval flop {
     # delays moved by 0.1 ps, slews by 0.3 ps and the supply charge of a
     # heavy load by 0.003%, at half the CPU time.
     variable options "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
+    # A probe's stored state is taken this long (s) after the preparation
+    # is ready, before the first ramp of the probe itself
+    variable capture 0.1e-9
 }
 
 proc flop::check {description} {
@@ -194,6 +197,22 @@ proc flop::change {from to start} {
         }
     }
     return $ramps
+}
+
+# The time and level pairs of every input, as a list of pin and pairs
+proc flop::vectors {description vdd levels ramps} {
+    set found {}
+    foreach pin [cell::inputs $description] {
+        set own {}
+        foreach ramp $ramps {
+            lassign $ramp name start duration level
+            if {$name eq $pin} {
+                lappend own [list $start $duration [expr {$level * $vdd}]]
+            }
+        }
+        lappend found $pin [deck::points $pin [expr {[dict get $levels $pin] * $vdd}] $own]
+    }
+    return $found
 }
 
 # Source lines of every input

@@ -1,18 +1,36 @@
 # Constraint probes of flip-flops
 
-# A constraint arc runs one search for each case and grid point. Each probe
-# is a deck with one transient, whose job carries the history of its search
-# and whose "next" command returns the following probe. The grid points of a
-# case run along the clock axis in turn, each seeded from the boundary of the
-# one before. The arc kind gives the procedures
+# A constraint arc runs one search for each case and grid point. The arc kind
+# gives the procedures
 #   cases DESCRIPTION ARC   the cases, each a dict with at least a name
 #   axes DESCRIPTION ARC    the slew axis of the pin and of the clock
 #   deck CONTEXT ARC CASE ROW COLUMN X
-#                           a dict of spec (for deck::text), window
-#                           {from to} (s), output, new and old level
+#                           a dict of title, levels (each input at the start),
+#                           prepare and ramps (each {pin start duration
+#                           level}, before and after the capture), capture
+#                           (s, or "" for none), held (the output level at the
+#                           capture), window {from to} (s), load (pF),
+#                           output, new and old level
 #   seed                    the x (ps) at which a case's first search starts
+#
+# Where the kind names a capture time, a state job runs the preparation of a
+# case once and records every net at that time. Each probe of the case then
+# starts from those voltages as initial conditions and simulates only what
+# follows the capture, with every time shifted by it. The probes of one case
+# that are due at the same time share one ngspice run, one transient each.
+#
+# A search starts from its seed, the captured and the missed x of the last
+# run, where the seed file has one: both are probed, and when they bracket
+# the boundary the search is done. Otherwise it gallops from there. A search
+# without a seed starts from the kind's seed at the first clock slew of each
+# row, and the grid points of a row then run along the clock axis in turn,
+# each seeded from the trend of the boundaries before it.
 namespace eval probe {
     variable measures {vlow vhigh}
+    variable held_measures {qlow qhigh}
+    # Most probes in one ngspice run
+    variable batch 24
+    variable serial 0
 }
 
 # The first, middle and last point of an axis
@@ -30,68 +48,289 @@ proc probe::key {context arc kind number row column} {
     return "[dict get $context prefix].$kind.[dict get $arc from].c$number.r$row.k$column"
 }
 
-# The job of one probe. The chain holds the boundaries found so far in the
-# row.
-proc probe::job {context arc kind number row column x history {chain {}}} {
-    variable measures
-    set description [dict get $context cell]
-    set case [lindex [arcs::${kind}::cases $description $arc] $number]
-    lassign [grid $description $arc $kind] rows columns
-    set made [arcs::${kind}::deck $context $arc $case [lindex $rows $row] [lindex $columns $column] $x]
-    lassign [dict get $made window] from to
-    set node [deck::node [dict get $made output]]
-    set spec [dict get $made spec]
-    dict set spec control [list \
-        "tran [deck::number [expr {$flop::step / 10}]] [deck::number $to] 0 [deck::number $flop::step]" \
-        "echo point 0" \
-        "meas tran vlow min v($node) from=[deck::number $from] to=[deck::number $to]" \
-        "meas tran vhigh max v($node) from=[deck::number $from] to=[deck::number $to]"]
-    set key [key $context $arc $kind $number $row $column]
+proc probe::case {context arc kind number} {
+    return [lindex [arcs::${kind}::cases [dict get $context cell] $arc] $number]
+}
 
-    # Gallop from the seed in steps of a tenth of the slower ramp at least
-    set ramp [expr {max([lindex $rows $row], [lindex $columns $column]) / 0.6 * 1000}]
-    set step [expr {max($search::step, 0.1 * $ramp)}]
-    return [dict create id $key.p[llength $history] step $step chain $chain \
-        label "[dict get $description name] $kind [dict get $arc from] [dict get $case name] [lindex $rows $row]/[lindex $columns $column] ns at [format %.1f $x] ps" \
+# The deck parts of one probe, checked so that the preparation ends before
+# the capture and every own ramp starts after it
+proc probe::made {context arc kind number row column x} {
+    lassign [grid [dict get $context cell] $arc $kind] rows columns
+    set made [arcs::${kind}::deck $context $arc [case $context $arc $kind $number] \
+        [lindex $rows $row] [lindex $columns $column] $x]
+    set capture [dict get $made capture]
+    if {$capture ne ""} {
+        foreach ramp [dict get $made prepare] {
+            lassign $ramp pin start duration
+            if {$start + $duration > $capture} {
+                error "[dict get $made title]: the preparation of $pin ends after the capture"
+            }
+        }
+        foreach ramp [dict get $made ramps] {
+            if {[lindex $ramp 1] <= $capture} {
+                error "[dict get $made title]: a ramp of [lindex $ramp 0] starts before the capture"
+            }
+        }
+    }
+    return $made
+}
+
+# Each input's level once its preparing ramps have ended
+proc probe::captured_levels {made} {
+    set levels [dict get $made levels]
+    foreach ramp [lsort -real -index 1 [dict get $made prepare]] {
+        dict set levels [lindex $ramp 0] [lindex $ramp 3]
+    }
+    return $levels
+}
+
+# The nodes that a stored state records: every inner net and the outputs
+proc probe::nodes {context} {
+    set description [dict get $context cell]
+    return [list {*}[lmap net [cell::nets $description [dict get $context netlist]] {string cat xdut. $net}] \
+        {*}[lmap pin [cell::outputs $description] {deck::node $pin}]]
+}
+
+proc probe::output_load {made} {
+    set output [dict get $made output]
+    return [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {[dict get $made load] * 1e-12}]]"]
+}
+
+# The job that prepares a case and records every node at the capture
+proc probe::state_job {context arc kind number} {
+    set description [dict get $context cell]
+    set corner [dict get $context corner]
+    set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+    set capture [dict get $made capture]
+    set nodes [nodes $context]
+    set measures [lmap node $nodes {string cat n [lsearch -exact $nodes $node]}]
+    set stop [expr {$capture + 1e-12}]
+    set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]" \
+        "echo point 0"]
+    foreach node $nodes measure $measures {
+        lappend control "meas tran $measure find v($node) at=[deck::number $capture]"
+    }
+    set case [case $context $arc $kind $number]
+    set spec [dict create title "state of [dict get $case name]" corner $corner \
+        netlist [dict get $context netlist] cell $description options $flop::options \
+        sources [flop::sources $description [dict get $corner vdd] [dict get $made levels] [dict get $made prepare]] \
+        loads [output_load $made] control $control]
+    return [dict create id "[dict get $context prefix].$kind.[dict get $arc from].c$number.state" \
+        label "[dict get $description name] $kind [dict get $arc from] [dict get $case name] state" \
         deck [deck::text $spec] points {0} measures $measures transients 1 \
-        key $key number $number row $row column $column x $x history $history \
-        new [dict get $made new] old [dict get $made old] \
+        next [list probe::stored $context $arc $kind $number $nodes]]
+}
+
+# Turn a state job's values into initial conditions, after checking that the
+# output holds the level that the case stores, and start the case's searches
+proc probe::stored {context arc kind number nodes job values} {
+    set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+    set vdd [dict get $context corner vdd]
+    set output [deck::node [dict get $made output]]
+    set measured [dict get $values 0]
+    set level [dict get $measured n[lsearch -exact $nodes $output]]
+    set rail [expr {[dict get $made held] * $vdd}]
+    if {abs($level - $rail) > 0.1 * $vdd} {
+        error "[dict get $job label]: [dict get $made output] is [format %.3f $level] V at the capture, not at the stored level of [dict get $made held]"
+    }
+    set conditions [lmap node $nodes measure [dict get $job measures] {
+        string cat "v($node)=" [deck::number [dict get $measured $measure]]
+    }]
+    return [first $context $arc $kind $number [list ".ic [join $conditions]"]]
+}
+
+# The first probes of a case: both ends of each seed, and the kind's seed at
+# the first clock slew of each row without one
+proc probe::first {context arc kind number conditions} {
+    set description [dict get $context cell]
+    lassign [grid $description $arc $kind] rows columns
+    set case [case $context $arc $kind $number]
+    set probes {}
+    for {set row 0} {$row < [llength $rows]} {incr row} {
+        for {set column 0} {$column < [llength $columns]} {incr column} {
+            set search [search $context $arc $kind $number $row $column {}]
+            set seed [seeded $context $arc $kind $case [lindex $rows $row] [lindex $columns $column]]
+            if {[llength $seed]} {
+                dict set search seeded 1
+                dict set search step [search::tolerance [lindex $seed 0]]
+                foreach x $seed {
+                    if {$x ne ""} {
+                        lappend probes [dict replace $search x $x]
+                    }
+                }
+            } elseif {$column == 0} {
+                lappend probes [dict replace $search x [arcs::${kind}::seed]]
+            }
+        }
+    }
+    return [batches $context $arc $kind $number $conditions $probes]
+}
+
+# The seed of one grid point, as {captured missed}, or {} for none
+proc probe::seeded {context arc kind case row column} {
+    if {![dict exists $context seeds]} {
+        return {}
+    }
+    return [seeds::lookup [dict get $context seeds] $kind [dict get $arc from] [dict get $case name] $row $column]
+}
+
+# A search of one grid point, before its next probe. The gallop steps by a
+# tenth of the slower ramp at least.
+proc probe::search {context arc kind number row column chain} {
+    lassign [grid [dict get $context cell] $arc $kind] rows columns
+    set ramp [expr {max([lindex $rows $row], [lindex $columns $column]) / 0.6 * 1000}]
+    return [dict create key [key $context $arc $kind $number $row $column] number $number row $row \
+        column $column history {} chain $chain step [expr {max($search::step, 0.1 * $ramp)}] seeded 0]
+}
+
+# Jobs that run probes of one case, a transient each, at most batch to a run
+proc probe::batches {context arc kind number conditions probes} {
+    variable batch
+    set jobs {}
+    for {set at 0} {$at < [llength $probes]} {incr at $batch} {
+        lappend jobs [job $context $arc $kind $number $conditions [lrange $probes $at [expr {$at + $batch - 1}]]]
+    }
+    return $jobs
+}
+
+# One ngspice run of several probes. The first probe's waveforms are the
+# sources, and every later probe alters them before its transient.
+proc probe::job {context arc kind number conditions probes} {
+    variable measures
+    variable held_measures
+    variable serial
+    set description [dict get $context cell]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set names $measures
+    if {[llength $conditions]} {
+        lappend names {*}$held_measures
+    }
+    set control {}
+    set points {}
+    set done {}
+    foreach probe $probes {
+        set made [made $context $arc $kind $number [dict get $probe row] [dict get $probe column] [dict get $probe x]]
+        set shifted [shift $made]
+        set vectors [flop::vectors $description $vdd [dict get $shifted levels] [dict get $shifted ramps]]
+        if {![llength $points]} {
+            set first $made
+            set sources [lmap {pin pairs} $vectors {deck::pwl $pin $pairs}]
+        } else {
+            foreach {pin pairs} $vectors {
+                lappend control "alter @v[deck::node $pin]\[pwl\] = \[ [join $pairs] \]"
+            }
+        }
+        set point p[llength $points]
+        lappend points $point
+        lappend done [dict replace $probe point $point]
+        lassign [dict get $shifted window] from to
+        set node [deck::node [dict get $made output]]
+        lappend control "tran [deck::number [expr {$flop::step / 10}]] [deck::number $to] 0 [deck::number $flop::step]" \
+            "echo point $point" \
+            "meas tran vlow min v($node) from=[deck::number $from] to=[deck::number $to]" \
+            "meas tran vhigh max v($node) from=[deck::number $from] to=[deck::number $to]"
+        if {[llength $conditions]} {
+            set quiet [deck::number [dict get $shifted quiet]]
+            lappend control "meas tran qlow min v($node) from=0 to=$quiet" "meas tran qhigh max v($node) from=0 to=$quiet"
+        }
+        lappend control "destroy all"
+    }
+    set case [case $context $arc $kind $number]
+    set spec [dict create title "[dict get $case name], [llength $probes] probes" corner $corner \
+        netlist [dict get $context netlist] cell $description options $flop::options \
+        sources $sources loads [output_load $first] extra $conditions control $control]
+    set xs [lmap probe $probes {format %.1f [dict get $probe x]}]
+    return [dict create id "[dict get $context prefix].$kind.[dict get $arc from].c$number.b[incr serial]" \
+        label "[dict get $description name] $kind [dict get $arc from] [dict get $case name] at [join $xs {, }] ps" \
+        deck [deck::text $spec] points $points measures $names transients [llength $probes] \
+        probes $done number $number conditions $conditions \
+        new [dict get $first new] old [dict get $first old] held [dict get $first held] \
         next [list probe::advance $context $arc $kind]]
 }
 
-# The outcome of a finished probe
+# The levels, ramps and windows of a probe after its capture, with times
+# counted from it, and the end of the quiet time before its first ramp
+proc probe::shift {made} {
+    set capture [dict get $made capture]
+    if {$capture eq ""} {
+        return [dict create levels [dict get $made levels] \
+            ramps [list {*}[dict get $made prepare] {*}[dict get $made ramps]] window [dict get $made window]]
+    }
+    set ramps [lmap ramp [dict get $made ramps] {
+        lreplace $ramp 1 1 [expr {[lindex $ramp 1] - $capture}]
+    }]
+    set quiet [tcl::mathfunc::min {*}[lmap ramp $ramps {lindex $ramp 1}]]
+    set window [lmap time [dict get $made window] {expr {$time - $capture}}]
+    return [dict create levels [captured_levels $made] ramps $ramps window $window quiet $quiet]
+}
+
+# The outcome of one probe. A probe that starts from a stored state must
+# find the output at that state's level until its first ramp.
 proc probe::outcome {context job values} {
     set vdd [dict get $context corner vdd]
     dict with values {}
+    if {[llength [dict get $job conditions]]} {
+        set rail [expr {[dict get $job held] * $vdd}]
+        if {abs($qlow - $rail) > 0.1 * $vdd || abs($qhigh - $rail) > 0.1 * $vdd} {
+            error "the output moved between [format %.3f $qlow] and [format %.3f $qhigh] V after the operating point, so the stored state does not hold the level [dict get $job held]"
+        }
+    }
     return [search::outcome $vlow $vhigh [dict get $job new] [dict get $job old] $vdd]
 }
 
-# The next probe of a search, or the first of the next grid point
-proc probe::advance {context arc kind job values} {
-    set history [dict get $job history]
-    lappend history [list [dict get $job x] [outcome $context $job [dict get $values 0]]]
-    set number [dict get $job number]
-    set row [dict get $job row]
-    set column [dict get $job column]
-    set chain [dict get $job chain]
-    set ceiling [ceiling $kind]
-    set x [search::next $history [dict get $job x] [dict get $job step] $ceiling]
-    if {$x ne ""} {
-        return [list [job $context $arc $kind $number $row $column $x $history $chain]]
+# The probes of a finished run in their searches, each with its history
+proc probe::searches {context job values} {
+    set found [dict create]
+    foreach probe [dict get $job probes] {
+        set outcome [outcome $context $job [dict get $values [dict get $probe point]]]
+        set key [dict get $probe key]
+        if {![dict exists $found $key]} {
+            dict set found $key [dict remove $probe x point]
+        }
+        set history [dict get $found $key history]
+        lappend history [list [dict get $probe x] $outcome]
+        dict set found $key history $history
     }
+    return $found
+}
 
-    # Seed the next point of the row from the trend of the row so far
+# The next probes of every search of a finished run, and the first probe of
+# the next grid point of a row where that point has no seed
+proc probe::advance {context arc kind job values} {
+    set number [dict get $job number]
+    set ceiling [ceiling $kind]
     lassign [grid [dict get $context cell] $arc $kind] rows columns
-    if {$column + 1 < [llength $columns]} {
+    set case [case $context $arc $kind $number]
+    set probes {}
+    dict for {key search} [searches $context $job $values] {
+        set history [dict get $search history]
+        set x [search::next $history "" [dict get $search step] $ceiling]
+        if {$x ne ""} {
+            lappend probes [dict replace $search x $x]
+            continue
+        }
+
+        # Seed the next point of the row from the trend of the row so far
+        set row [dict get $search row]
+        set column [expr {[dict get $search column] + 1}]
+        if {$column >= [llength $columns]
+                || [llength [seeded $context $arc $kind $case [lindex $rows $row] [lindex $columns $column]]]} {
+            continue
+        }
+        set chain [dict get $search chain]
         set found [lindex [search::result $history $ceiling] 0]
         set seed $found
         if {[llength $chain]} {
             set seed [expr {2 * $found - [lindex $chain end]}]
         }
         lappend chain $found
-        return [list [job $context $arc $kind $number $row [expr {$column + 1}] $seed {} $chain]]
+        lappend probes [dict replace [search $context $arc $kind $number $row $column $chain] x $seed]
     }
-    return {}
+    if {![llength $probes]} {
+        return {}
+    }
+    return [batches $context $arc $kind $number [dict get $job conditions] $probes]
 }
 
 # The greatest x that the decks of an arc kind can apply, or "" for none
@@ -102,36 +341,36 @@ proc probe::ceiling {kind} {
     return [arcs::${kind}::ceiling]
 }
 
-# The first probes: one chain for each case and pin slew
+# The first jobs: a state job for each case where the kind captures one,
+# else the first probes
 proc probe::jobs {context arc kind} {
-    set description [dict get $context cell]
-    lassign [grid $description $arc $kind] rows columns
     set jobs {}
-    set number 0
-    foreach case [arcs::${kind}::cases $description $arc] {
-        for {set row 0} {$row < [llength $rows]} {incr row} {
-            lappend jobs [job $context $arc $kind $number $row 0 [arcs::${kind}::seed] {}]
+    set count [llength [arcs::${kind}::cases [dict get $context cell] $arc]]
+    for {set number 0} {$number < $count} {incr number} {
+        set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+        if {[dict get $made capture] eq ""} {
+            lappend jobs {*}[first $context $arc $kind $number {}]
+        } else {
+            lappend jobs [state_job $context $arc $kind $number]
         }
-        incr number
     }
     return $jobs
 }
 
 # The boundary of every search, as a dict of case number, row and column to
-# {captured missed outcome}
+# {captured missed outcome}, from every probe of the arc
 proc probe::boundaries {context arc kind results} {
     set description [dict get $context cell]
     set name [dict get $description name]
     lassign [grid $description $arc $kind] rows columns
-    set last [dict create]
+    set histories [dict create]
     dict for {id result} $results {
         set job [dict get $result job]
-        if {![dict exists $job key] || ![string match "[dict get $context prefix].$kind.[dict get $arc from].*" $id]} {
+        if {![dict exists $job probes] || ![string match "[dict get $context prefix].$kind.[dict get $arc from].*" $id]} {
             continue
         }
-        set key [dict get $job key]
-        if {![dict exists $last $key] || [llength [dict get $job history]] > [llength [dict get $last $key job history]]} {
-            dict set last $key $result
+        dict for {key search} [searches $context $job [dict get $result values]] {
+            dict lappend histories $key {*}[dict get $search history]
         }
     }
     set found [dict create]
@@ -141,14 +380,10 @@ proc probe::boundaries {context arc kind results} {
             for {set column 0} {$column < [llength $columns]} {incr column} {
                 set key [key $context $arc $kind $number $row $column]
                 set what "$name $kind [dict get $arc from] [dict get $case name] at [lindex $rows $row]/[lindex $columns $column] ns"
-                if {![dict exists $last $key]} {
+                if {![dict exists $histories $key]} {
                     error "$what: the search was not run"
                 }
-                set result [dict get $last $key]
-                set job [dict get $result job]
-                set history [dict get $job history]
-                lappend history [list [dict get $job x] [outcome $context $job [dict get $result values 0]]]
-                if {[catch {search::result $history [ceiling $kind]} boundary]} {
+                if {[catch {search::result [dict get $histories $key] [ceiling $kind]} boundary]} {
                     error "$what: $boundary"
                 }
                 dict set found $number $row $column $boundary
@@ -157,6 +392,47 @@ proc probe::boundaries {context arc kind results} {
         incr number
     }
     return $found
+}
+
+# The seeds of the next run, one for each search, and a note of how many
+# searches their own seeds settled in two probes or fewer
+proc probe::seeds {context arc kind found results} {
+    set description [dict get $context cell]
+    lassign [grid $description $arc $kind] rows columns
+    set contributions {}
+    set number 0
+    foreach case [arcs::${kind}::cases $description $arc] {
+        dict for {row columns_found} [dict get $found $number] {
+            dict for {column boundary} $columns_found {
+                lassign $boundary captured missed
+                lappend contributions [list seed $kind [dict get $arc from] [dict get $case name] \
+                    [lindex $rows $row] [lindex $columns $column] $captured $missed]
+            }
+        }
+        incr number
+    }
+    set searches 0
+    set settled 0
+    set probes 0
+    set counts [dict create]
+    dict for {id result} $results {
+        set job [dict get $result job]
+        if {![dict exists $job probes] || ![string match "[dict get $context prefix].$kind.[dict get $arc from].*" $id]} {
+            continue
+        }
+        foreach probe [dict get $job probes] {
+            dict incr counts [dict get $probe key]
+            incr probes
+        }
+    }
+    dict for {key count} $counts {
+        incr searches
+        if {$count <= 2} {
+            incr settled
+        }
+    }
+    lappend contributions [list note "$kind [dict get $arc from] $probes probes in $searches searches, $settled of them in two or fewer"]
+    return $contributions
 }
 
 # A 3 by 3 table of the greatest value over some cases

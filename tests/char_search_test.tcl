@@ -135,23 +135,24 @@ test "constraint: a probe moves the pin x ps after the CLK 50% point" {
     set case [lindex [arcs::constraint::cases $searchtest::flop {kind constraint from D0}] 0]
     foreach x {-300 120} {
         set made [arcs::constraint::deck $context {kind constraint from D0} $case 0.0186 0.0186 $x]
-        set sources [dict get $made spec sources]
-        regexp {vclk clk 0 pwl\((.*)\)} [lsearch -inline -glob $sources "vclk *"] -> clock
-        regexp {vd0 d0 0 pwl\((.*)\)} [lsearch -inline -glob $sources "vd0 *"] -> data
-        set clock_middle [expr {([lindex $clock end-3] + [lindex $clock end-1]) / 2}]
-        set data_middle [expr {([lindex $data end-3] + [lindex $data end-1]) / 2}]
+        lassign [dict get $made ramps] clock data
+        same {CLK D0} [list [lindex $clock 0] [lindex $data 0]] "pins of the probe's own ramps"
+        set clock_middle [expr {[lindex $clock 1] + [lindex $clock 2] / 2}]
+        set data_middle [expr {[lindex $data 1] + [lindex $data 2] / 2}]
         near [expr {$x * 1e-12}] [expr {$data_middle - $clock_middle}] 1e-6 "data after CLK with x = $x ps"
+        if {[lindex $data 1] <= [dict get $made capture] || [lindex $clock 1] <= [dict get $made capture]} {
+            error "a ramp of the probe starts before the capture at x = $x ps"
+        }
     }
 }
 
-test "constraint: a hold probe stores the new level, then sets the old data up before the edge" {
+test "constraint: a hold probe stores the new level, then sets the old data up before the capture" {
     set context [dict create cell $searchtest::flop corner [corners::get typ_1p20V_25C] prefix t netlist n.spice]
     set case [lindex [arcs::constraint::cases $searchtest::flop {kind constraint from D0}] 2]
     same {hold rise} [list [dict get $case check] [dict get $case edge]] "case"
     set made [arcs::constraint::deck $context {kind constraint from D0} $case 0.0186 0.0186 150]
-    set sources [dict get $made spec sources]
-    regexp {vd0 d0 0 pwl\((.*)\)} [lsearch -inline -glob $sources "vd0 *"] -> data
-    same 1.2 [lindex $data 1] "D0 at the start, storing the new level"
-    same {0 1.2} [list [lindex $data end-2] [lindex $data end]] "D0 low before the edge and high after it"
-    same {1 0} [list [dict get $made new] [dict get $made old]] "levels of Q"
+    same 1 [dict get $made levels D0] "D0 at the start, storing the new level"
+    same 0 [dict get [probe::captured_levels $made] D0] "D0 at the capture"
+    same {D0 1} [lmap index {0 3} {lindex [dict get $made ramps] end $index}] "D0 high after the edge"
+    same {1 0 1} [list [dict get $made new] [dict get $made old] [dict get $made held]] "levels of Q"
 }

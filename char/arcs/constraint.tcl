@@ -57,12 +57,11 @@ proc arcs::constraint::cases {description arc} {
     return $found
 }
 
-# Store the old level, then move the pin x ps after the CLK 50% point
+# Store the old level, then move the pin x ps after the CLK 50% point. A hold
+# case stores the new level and sets the old data up before the capture.
 proc arcs::constraint::deck {context arc case slew clock_slew x} {
     variable lead
     set description [dict get $context cell]
-    set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
     set pin [dict get $arc from]
     set clock [flop::clock $description]
     set output [lindex [cell::outputs $description] 0]
@@ -71,10 +70,12 @@ proc arcs::constraint::deck {context arc case slew clock_slew x} {
     set after [dict get $case after]
     if {[dict get $case check] eq "setup"} {
         set prepared [flop::prepare $description $before $load]
-        set ramps [dict get $prepared ramps]
+        set prepare [dict get $prepared ramps]
+        set held [dict get $case old]
     } else {
         set prepared [flop::prepare $description $after $load]
-        set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $after $before [dict get $prepared ready]]]
+        set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $after $before [dict get $prepared ready]]]
+        set held [dict get $case new]
     }
     set ready [dict get $prepared ready]
     set ramp [expr {$slew * 1e-9 / 0.6}]
@@ -84,16 +85,15 @@ proc arcs::constraint::deck {context arc case slew clock_slew x} {
     # Place the edge so that the data ramp starts after the preparation
     set middle [expr {max($ready + 1e-9 + $clock_ramp / 2, $ready + $lead + $ramp / 2 - $arrival)}]
     set data [expr {$middle + $arrival - $ramp / 2}]
-    lappend ramps [list $clock [expr {$middle - $clock_ramp / 2}] $clock_ramp 1] \
-        [list $pin $data $ramp [expr {[dict get $case edge] eq "rise"}]]
+    set ramps [list [list $clock [expr {$middle - $clock_ramp / 2}] $clock_ramp 1] \
+        [list $pin $data $ramp [expr {[dict get $case edge] eq "rise"}]]]
     set settled [expr {max($middle + $clock_ramp / 2, $data + $ramp) + [flop::settling $load]}]
     set stop [expr {$settled + 0.5e-9}]
 
-    set spec [dict create title "$pin [dict get $case name], $slew ns against $clock_slew ns, $x ps" \
-        corner $corner netlist [dict get $context netlist] cell $description options $flop::options \
-        sources [flop::sources $description $vdd [dict get $prepared levels] $ramps] \
-        loads [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {$load * 1e-12}]]"]]
-    return [dict create spec $spec window [list $settled $stop] output $output \
+    return [dict create title "$pin [dict get $case name], $slew ns against $clock_slew ns, $x ps" \
+        levels [dict get $prepared levels] prepare $prepare ramps $ramps \
+        capture [expr {$ready + $flop::capture}] window [list $settled $stop] load $load output $output \
+        held [flop::output $description $output $held] \
         new [flop::output $description $output [dict get $case new]] \
         old [flop::output $description $output [dict get $case old]]]
 }
@@ -147,5 +147,5 @@ proc arcs::constraint::collect {context arc results} {
         }
         lappend groups [list pin $pin [list group timing {} $timing]]
     }
-    return $groups
+    return [list {*}$groups {*}[probe::seeds $context $arc constraint $found $results]]
 }

@@ -28,8 +28,6 @@ proc arcs::recovery::cases {description arc} {
 # Hold the clear, then release it x ps after the CLK 50% point
 proc arcs::recovery::deck {context arc case slew clock_slew x} {
     set description [dict get $context cell]
-    set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
     lassign [flop::clear $description] pin active
     set clock [flop::clock $description]
     set output [lindex [cell::outputs $description] 0]
@@ -55,12 +53,9 @@ proc arcs::recovery::deck {context arc case slew clock_slew x} {
     set settled [expr {max($middle + $clock_ramp / 2, $release + $ramp) + [flop::settling $load]}]
     set stop [expr {$settled + 0.5e-9}]
 
-    set spec [dict create title "$pin recovery and removal, $slew ns against $clock_slew ns, $x ps" \
-        corner $corner netlist [dict get $context netlist] cell $description options $flop::options \
-        sources [flop::sources $description $vdd $levels $ramps] \
-        loads [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {$load * 1e-12}]]"]]
-    return [dict create spec $spec window [list $settled $stop] output $output \
-        new [flop::output $description $output 1] old [flop::output $description $output 0]]
+    return [dict create title "$pin recovery and removal, $slew ns against $clock_slew ns, $x ps" \
+        levels $levels prepare {} ramps $ramps capture "" window [list $settled $stop] load $load \
+        output $output held "" new [flop::output $description $output 1] old [flop::output $description $output 0]]
 }
 
 proc arcs::recovery::jobs {context arc} {
@@ -93,5 +88,5 @@ proc arcs::recovery::collect {context arc results} {
                 [probe::table $found 0 $rows $columns $command]]]
         lappend groups [list pin $pin [list group timing {} $timing]]
     }
-    return $groups
+    return [list {*}$groups {*}[probe::seeds $context $arc recovery $found $results]]
 }

@@ -53,8 +53,6 @@ proc arcs::width::cases {description arc} {
 # A pulse of the width -x ps between 50% points, at the heaviest load
 proc arcs::width::deck {context arc case slew clock_slew x} {
     set description [dict get $context cell]
-    set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
     set pin [dict get $arc from]
     set clock [flop::clock $description]
     lassign [flop::clear $description] clear active
@@ -70,39 +68,42 @@ proc arcs::width::deck {context arc case slew clock_slew x} {
         high {
             set prepared [flop::prepare $description $old $load]
             set ready [dict get $prepared ready]
+            set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $old $new $ready]]
+            set held [dict get $case old]
             set rise [expr {$ready + 1e-9}]
-            set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $old $new $ready] \
-                [list $clock $rise $sharp 1] [list $clock [expr {$rise + $width}] $sharp 0]]
+            set ramps [list [list $clock $rise $sharp 1] [list $clock [expr {$rise + $width}] $sharp 0]]
             set last [expr {$rise + $width + $sharp}]
         }
         low {
             # The first edge stores the old level from the new one, so both edges change Q
             set prepared [flop::prepare $description $new $load]
             set ready [dict get $prepared ready]
+            set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $new $old $ready]]
+            set held [dict get $case new]
             set first [expr {$ready + 1e-9}]
             set fall [expr {$first + $sharp + $settle}]
             set rise [expr {$fall + $width}]
-            set ramps [list {*}[dict get $prepared ramps] {*}[flop::change $new $old $ready] \
-                [list $clock $first $sharp 1] {*}[flop::change $old $new [expr {$fall - 1e-9}]] \
+            set ramps [list [list $clock $first $sharp 1] {*}[flop::change $old $new [expr {$fall - 1e-9}]] \
                 [list $clock $fall $sharp 0] [list $clock $rise $sharp 1]]
             set last [expr {$rise + $sharp}]
         }
         clear {
             set prepared [flop::prepare $description [lindex [flop::states $description 1] 0] $load [dict get $case clock]]
-            set start [expr {[dict get $prepared ready] + 0.5e-9}]
-            set ramps [list {*}[dict get $prepared ramps] [list $clear $start $sharp $active] \
-                [list $clear [expr {$start + $width}] $sharp [expr {!$active}]]]
+            set ready [dict get $prepared ready]
+            set prepare [dict get $prepared ramps]
+            set held 1
+            set start [expr {$ready + 0.5e-9}]
+            set ramps [list [list $clear $start $sharp $active] [list $clear [expr {$start + $width}] $sharp [expr {!$active}]]]
             set last [expr {$start + $width + $sharp}]
         }
     }
     set settled [expr {$last + $settle}]
     set stop [expr {$settled + 0.5e-9}]
 
-    set spec [dict create title "$pin pulse width, [dict get $case name], $x ps" \
-        corner $corner netlist [dict get $context netlist] cell $description options $flop::options \
-        sources [flop::sources $description $vdd [dict get $prepared levels] $ramps] \
-        loads [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {$load * 1e-12}]]"]]
-    return [dict create spec $spec window [list $settled $stop] output $output \
+    return [dict create title "$pin pulse width, [dict get $case name], $x ps" \
+        levels [dict get $prepared levels] prepare $prepare ramps $ramps \
+        capture [expr {$ready + $flop::capture}] window [list $settled $stop] load $load output $output \
+        held [flop::output $description $output $held] \
         new [flop::output $description $output [dict get $case new]] \
         old [flop::output $description $output [dict get $case old]]]
 }
@@ -134,5 +135,5 @@ proc arcs::width::collect {context arc results} {
             lappend timing [probe::constraint $type [dict get $widths $pulse]]
         }
     }
-    return [list [list pin $pin [list group timing {} $timing]]]
+    return [list [list pin $pin [list group timing {} $timing]] {*}[probe::seeds $context $arc width $found $results]]
 }

@@ -24,7 +24,8 @@ Only `cornerMOSlv.lib` is loaded from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/mo
 |---|---|---|
 | `--corner` | | corner name from the table above |
 | `--netlists` | | folder with `CELL.spice` for every simulated cell |
-| `--out` | | writes `CORNER/regcells_CORNER.lib` and `CORNER/char.log` here |
+| `--out` | | writes `CORNER/regcells_CORNER.lib`, `CORNER/regcells_CORNER.seeds` and `CORNER/char.log` here |
+| `--seeds` | none | seed file of the constraint searches, `char/seeds/regcells_CORNER.seeds` in the Makefile |
 | `--cells` | `cells` | folder with the descriptions `CELL/CELL.char.tcl` |
 | `--work` | `build/char` | run folder; each worker writes its decks and logs to `CORNER/wN` |
 | `REGCELLS_JOBS` | number of cores | ngspice runs at once |
@@ -129,7 +130,13 @@ A flip-flop's clock and clear arcs are measured in edge trains. One deck covers 
 
 ## Constraints
 
-Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). Each probe is a deck of its own. A setup probe stores the old level with a clock pulse, and a hold probe stores the new level and then sets the old data up. The pin then moves to the new level with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD. The search gallops from a seed in steps of 8 ps or a tenth of the slower ramp, doubling each time, until the outcome flips, and then halves the bracket until it is 2 ps or 2% of the boundary wide. The grid points of one row run along the clock axis in turn, each seeded from the boundary before it. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run.
+Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). A setup probe stores the old level with a clock pulse, and a hold probe stores the new level and then sets the old data up. The pin then moves to the new level with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD.
+
+The preparation of a case is simulated once. A state job runs it up to 0.1 ns after the stored level is ready and records every net of the subckt and the output there. Each probe of the case then starts from those voltages as `.ic` lines, without `uic`, so the operating point holds every net at its stored voltage and the transient covers only what follows, with every time shifted by the capture. A probe fails the run when the output leaves the stored level between the operating point and its first ramp. With `uic` instead, a boundary moved by 3 ps or more. Recovery probes hold the clear from the start and need no stored state.
+
+A search with a seed probes the seed's captured and missed x first. Where these bracket the boundary, the search ends with them. Otherwise it gallops from the seed in steps of the seed's tolerance, doubling each time. A search without a seed gallops from the kind's start value in steps of 8 ps or a tenth of the slower ramp, and the grid points of one row then run along the clock axis in turn, each started from the trend of the boundaries before it. Once the outcome flips, the bracket is halved until it is 2 ps or 2% of the boundary wide. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run. The probes of one case that are due at the same time share one ngspice run, each in a transient of its own, with the sources altered between them (`alter @vd1[pwl] = [ ... ]`), so the start-up and the model loading are paid once.
+
+The seeds are the captured and missed x of every search of the last run. The characteriser writes them beside the library as `regcells_CORNER.seeds`, one Tcl list a line of cell, kind, pin, case, pin slew, clock slew, captured and missed x. `make views` copies them to `char/seeds/`, and sign-off's `rebuilt` check holds the committed file equal to the one just built. A seed file that is missing or cannot be read, or a seed of a search that the cell does not have, stops the run. A search that has no seed, as in a new cell, runs without one. The seed only places the first two probes, and every figure comes from this build's own runs.
 
 | group | value |
 |---|---|
@@ -150,7 +157,9 @@ The longest transient step of these runs is 50 ps at every slew, because the ste
 
 ## Log
 
-`char.log` has one line per deck, one summary line per cell with its transient count, deck count, CPU seconds (from the shell's `times`) and wall seconds, and a last line with the corner's totals. A train counts as one transient. The summary also names the worst leakage state and, for a flip-flop, the slowest case of each clock and clear arc at the first table point.
+`char.log` has one line per deck, one summary line per cell with its transient count, deck count, CPU seconds (from the shell's `times`) and wall seconds, and a last line with the corner's totals. A train counts as one transient, and a run of several probes as one for each probe. The summary also names the worst leakage state and, for a flip-flop, the slowest case of each clock and clear arc at the first table point and the probes and searches of each constraint arc.
+
+CI holds the transients of each cell at each corner to the counts in `char/budget.tcl` (`tclsh char/budget.tcl build/lib/*/char.log`): 450 for the flip-flop, as the plan gives, and for every other cell the count of its fixed decks. A count by transients holds on a loaded machine, where the CPU time does not.
 
 ## Verilog
 
