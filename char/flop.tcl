@@ -199,34 +199,30 @@ proc flop::change {from to start} {
     return $ramps
 }
 
+# The ramps of one pin in volts, each {start duration volts}
+proc flop::volts {pin vdd ramps} {
+    set own {}
+    foreach ramp $ramps {
+        lassign $ramp name start duration level
+        if {$name eq $pin} {
+            lappend own [list $start $duration [expr {$level * $vdd}]]
+        }
+    }
+    return $own
+}
+
 # The time and level pairs of every input, as a list of pin and pairs
 proc flop::vectors {description vdd levels ramps} {
     set found {}
     foreach pin [cell::inputs $description] {
-        set own {}
-        foreach ramp $ramps {
-            lassign $ramp name start duration level
-            if {$name eq $pin} {
-                lappend own [list $start $duration [expr {$level * $vdd}]]
-            }
-        }
-        lappend found $pin [deck::points $pin [expr {[dict get $levels $pin] * $vdd}] $own]
+        lappend found $pin [deck::points $pin [expr {[dict get $levels $pin] * $vdd}] [volts $pin $vdd $ramps]]
     }
     return $found
 }
 
 # Source lines of every input
 proc flop::sources {description vdd levels ramps} {
-    set lines {}
-    foreach pin [cell::inputs $description] {
-        set own {}
-        foreach ramp $ramps {
-            lassign $ramp name start duration level
-            if {$name eq $pin} {
-                lappend own [list $start $duration [expr {$level * $vdd}]]
-            }
-        }
-        lappend lines [deck::waveform $pin [expr {[dict get $levels $pin] * $vdd}] $own]
-    }
-    return $lines
+    return [lmap pin [cell::inputs $description] {
+        deck::waveform $pin [expr {[dict get $levels $pin] * $vdd}] [volts $pin $vdd $ramps]
+    }]
 }

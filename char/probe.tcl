@@ -75,6 +75,19 @@ proc probe::made {context arc kind number row column x} {
     return $made
 }
 
+# The parts of a probe that its kind's deck returns. The window ends 0.5 ns
+# after the output has settled, and a capture of "" means no stored state.
+proc probe::parts {description case title levels prepare ramps capture held settled load} {
+    set output [lindex [cell::outputs $description] 0]
+    if {$held ne ""} {
+        set held [flop::output $description $output $held]
+    }
+    return [dict create title $title levels $levels prepare $prepare ramps $ramps capture $capture \
+        window [list $settled [expr {$settled + 0.5e-9}]] load $load output $output held $held \
+        new [flop::output $description $output [dict get $case new]] \
+        old [flop::output $description $output [dict get $case old]]]
+}
+
 # Each input's level once its preparing ramps have ended
 proc probe::captured_levels {made} {
     set levels [dict get $made levels]

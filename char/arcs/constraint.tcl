@@ -64,7 +64,6 @@ proc arcs::constraint::deck {context arc case slew clock_slew x} {
     set description [dict get $context cell]
     set pin [dict get $arc from]
     set clock [flop::clock $description]
-    set output [lindex [cell::outputs $description] 0]
     set load [lindex $library::loads 0]
     set before [dict get $case before]
     set after [dict get $case after]
@@ -88,14 +87,8 @@ proc arcs::constraint::deck {context arc case slew clock_slew x} {
     set ramps [list [list $clock [expr {$middle - $clock_ramp / 2}] $clock_ramp 1] \
         [list $pin $data $ramp [expr {[dict get $case edge] eq "rise"}]]]
     set settled [expr {max($middle + $clock_ramp / 2, $data + $ramp) + [flop::settling $load]}]
-    set stop [expr {$settled + 0.5e-9}]
-
-    return [dict create title "$pin [dict get $case name], $slew ns against $clock_slew ns, $x ps" \
-        levels [dict get $prepared levels] prepare $prepare ramps $ramps \
-        capture [expr {$ready + $flop::capture}] window [list $settled $stop] load $load output $output \
-        held [flop::output $description $output $held] \
-        new [flop::output $description $output [dict get $case new]] \
-        old [flop::output $description $output [dict get $case old]]]
+    return [probe::parts $description $case "$pin [dict get $case name], $slew ns against $clock_slew ns, $x ps" \
+        [dict get $prepared levels] $prepare $ramps [expr {$ready + $flop::capture}] $held $settled $load]
 }
 
 proc arcs::constraint::jobs {context arc} {

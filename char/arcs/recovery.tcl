@@ -22,7 +22,8 @@ proc arcs::recovery::cases {description arc} {
         error "recovery of [dict get $arc from]: [dict get $arc from] is not the clear of the ff"
     }
     set data [lindex [flop::states $description 1] 0]
-    return [list [dict create name "release [flop::label $data]" data $data edge [expr {$active ? "fall" : "rise"}]]]
+    return [list [dict create name "release [flop::label $data]" data $data edge [expr {$active ? "fall" : "rise"}] \
+        new 1 old 0]]
 }
 
 # Hold the clear, then release it x ps after the CLK 50% point
@@ -30,7 +31,6 @@ proc arcs::recovery::deck {context arc case slew clock_slew x} {
     set description [dict get $context cell]
     lassign [flop::clear $description] pin active
     set clock [flop::clock $description]
-    set output [lindex [cell::outputs $description] 0]
     set load [lindex $library::loads 0]
     set ramp [expr {$slew * 1e-9 / 0.6}]
     set clock_ramp [expr {$clock_slew * 1e-9 / 0.6}]
@@ -51,11 +51,8 @@ proc arcs::recovery::deck {context arc case slew clock_slew x} {
     set ramps [list [list $clock [expr {$middle - $clock_ramp / 2}] $clock_ramp 1] \
         [list $pin $release $ramp [expr {!$active}]]]
     set settled [expr {max($middle + $clock_ramp / 2, $release + $ramp) + [flop::settling $load]}]
-    set stop [expr {$settled + 0.5e-9}]
-
-    return [dict create title "$pin recovery and removal, $slew ns against $clock_slew ns, $x ps" \
-        levels $levels prepare {} ramps $ramps capture "" window [list $settled $stop] load $load \
-        output $output held "" new [flop::output $description $output 1] old [flop::output $description $output 0]]
+    return [probe::parts $description $case "$pin recovery and removal, $slew ns against $clock_slew ns, $x ps" \
+        $levels {} $ramps "" "" $settled $load]
 }
 
 proc arcs::recovery::jobs {context arc} {

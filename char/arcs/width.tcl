@@ -56,7 +56,6 @@ proc arcs::width::deck {context arc case slew clock_slew x} {
     set pin [dict get $arc from]
     set clock [flop::clock $description]
     lassign [flop::clear $description] clear active
-    set output [lindex [cell::outputs $description] 0]
     set load [lindex $library::loads end]
     set sharp [expr {$arcs::width::slew * 1e-9 / 0.6}]
     set width [expr {max(-$x * 1e-12, -[ceiling] * 1e-12)}]
@@ -97,15 +96,9 @@ proc arcs::width::deck {context arc case slew clock_slew x} {
             set last [expr {$start + $width + $sharp}]
         }
     }
-    set settled [expr {$last + $settle}]
-    set stop [expr {$settled + 0.5e-9}]
-
-    return [dict create title "$pin pulse width, [dict get $case name], $x ps" \
-        levels [dict get $prepared levels] prepare $prepare ramps $ramps \
-        capture [expr {$ready + $flop::capture}] window [list $settled $stop] load $load output $output \
-        held [flop::output $description $output $held] \
-        new [flop::output $description $output [dict get $case new]] \
-        old [flop::output $description $output [dict get $case old]]]
+    return [probe::parts $description $case "$pin pulse width, [dict get $case name], $x ps" \
+        [dict get $prepared levels] $prepare $ramps [expr {$ready + $flop::capture}] $held \
+        [expr {$last + $settle}] $load]
 }
 
 proc arcs::width::jobs {context arc} {
