@@ -13,6 +13,7 @@
 # search has converged. collect then finds them all by their id prefix.
 namespace eval arcs {
     variable folder [file join [file dirname [file normalize [info script]]] arcs]
+    variable measures {delay slew qsupply isupply qinput iinput vstart vfinal}
 }
 
 proc arcs::path {kind} {
@@ -82,4 +83,83 @@ proc arcs::point {values output start stop load vdd what} {
     set charge [expr {$qinput - $iinput * $window}]
     return [dict create delay [expr {$delay * 1e9}] slew [expr {$slew * 1e9}] \
         energy [expr {$energy * 1e12}] capacitance [expr {abs($charge) / $vdd * 1e12}]]
+}
+
+# One ngspice run of the trains of one input slew, a transient for each load.
+# Each train is a dict of column (the load's index), levels, ramps, segments
+# and stop, and each segment a dict of case, point, edge and stop, with the
+# input and output edges of its case. The first train's waveforms are the
+# sources, and every later train alters them and the loads before its
+# transient. Points and segments are renamed l<column>.<point>.
+proc arcs::train_job {context arc id label title index trains} {
+    set description [dict get $context cell]
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set control {}
+    set points {}
+    set segments {}
+    foreach train $trains {
+        set column [dict get $train column]
+        set farads [deck::number [expr {[lindex $library::loads $column] * 1e-12}]]
+        set vectors [flop::vectors $description $vdd [dict get $train levels] [dict get $train ramps]]
+        if {![llength $points]} {
+            set sources [lmap {pin pairs} $vectors {deck::pwl $pin $pairs}]
+            set loads [lmap output [cell::outputs $description] {
+                string cat "cload_[deck::node $output] [deck::node $output] 0 $farads"
+            }]
+        } else {
+            foreach {pin pairs} $vectors {
+                lappend control "alter @v[deck::node $pin]\[pwl\] = \[ [join $pairs] \]"
+            }
+            foreach output [cell::outputs $description] {
+                lappend control "alter cload_[deck::node $output] $farads"
+            }
+        }
+        lappend control "tran [deck::number [expr {$flop::step / 10}]] [deck::number [dict get $train stop]] 0 [deck::number $flop::step]"
+        foreach segment [dict get $train segments] {
+            set case [dict get $segment case]
+            set point l$column.[dict get $segment point]
+            lappend points $point
+            lappend segments [dict replace $segment point $point column $column]
+            lappend control "echo point $point" {*}[measure_lines $from [dict get $case input] $to [dict get $case output] \
+                [dict get $segment edge] [dict get $segment stop] $vdd]
+        }
+        lappend control "destroy all"
+    }
+    set spec [dict create title $title corner $corner netlist [dict get $context netlist] cell $description \
+        options $flop::options sources $sources loads $loads control $control]
+    return [dict create id $id label $label deck [deck::text $spec] points $points \
+        measures $arcs::measures transients [llength $trains] \
+        segments $segments slew $index]
+}
+
+# The measured points of a train arc, as a dict of case, slew index and
+# load index to delay, slew, energy and capacitance, and the label of a case
+proc arcs::train_points {context arc results label} {
+    set description [dict get $context cell]
+    set name [dict get $description name]
+    set vdd [dict get $context corner vdd]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set slews [library::pin_axis $description $from]
+    set measured [dict create]
+    foreach id [dict keys $results] {
+        if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
+            continue
+        }
+        set job [dict get $results $id job]
+        set values [dict get $results $id values]
+        set slew [lindex $slews [dict get $job slew]]
+        foreach segment [dict get $job segments] {
+            set case [dict get $segment case]
+            set load [lindex $library::loads [dict get $segment column]]
+            set what "$name $from>$to [{*}$label $case] slew $slew load $load"
+            set point [point [dict get $values [dict get $segment point]] [dict get $case output] \
+                [dict get $segment edge] [dict get $segment stop] $load $vdd $what]
+            dict set measured $case [dict get $job slew] [dict get $segment column] $point
+        }
+    }
+    return $measured
 }

@@ -39,7 +39,7 @@ proc crosscases::single {case slew load} {
         sources [flop::sources $flop $vdd [dict get $prepared levels] $ramps] \
         loads [list "cload_q q 0 [deck::number [expr {$load * 1e-12}]]"] control $control]
     return [dict create id cross.single.c[dict get $case number] label "single [dict get $case number]" \
-        deck [deck::text $spec] points {single} measures $arcs::rising_edge::measures transients 1 \
+        deck [deck::text $spec] points {single} measures $arcs::measures transients 1 \
         edge $edge stop $stop case $case]
 }
 
@@ -53,7 +53,7 @@ test "cross: CLK-to-Q and energy of a train agree with one edge a deck at ss" {
     set cases [arcs::rising_edge::cases $crosscases::flop $crosscases::arc]
     set rise [lindex $cases 1]
     set fall [lindex $cases 5]
-    set train [arcs::rising_edge::job $crosscases::context $crosscases::arc $slew 0 $load 1]
+    set train [arcs::rising_edge::job $crosscases::context $crosscases::arc $slew 0 [lsearch -exact $library::loads $load]]
     set jobs [list $train [crosscases::single $rise $slew $load] [crosscases::single $fall $slew $load]]
     set folder [file normalize $harness::scratch/cross]
     deck::spiceinit $folder
@@ -66,11 +66,11 @@ test "cross: CLK-to-Q and energy of a train agree with one edge a deck at ss" {
         set old [arcs::point [dict get $single values single] $output [dict get $single job edge] \
             [dict get $single job stop] $load $vdd "single"]
         foreach segment [dict get $train segments] {
-            if {[dict get $segment point] eq "c[dict get $case number]"} {
+            if {[dict get $segment point] eq "l0.c[dict get $case number]"} {
                 break
             }
         }
-        set new [arcs::point [dict get $done [dict get $train id] values c[dict get $case number]] $output \
+        set new [arcs::point [dict get $done [dict get $train id] values l0.c[dict get $case number]] $output \
             [dict get $segment edge] [dict get $segment stop] $load $vdd "train"]
         set what "[flop::label [dict get $case side]] $output"
         puts [format "      %s: delay %.2f against %.2f ps, energy %.4f against %.4f fJ" $what \

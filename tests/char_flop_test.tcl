@@ -18,9 +18,9 @@ proc flopcases::results {kind arc slow} {
     set vdd [dict get $corner vdd]
     set results [dict create]
     foreach job [arcs::${kind}::jobs $context $arc] {
-        set column [expr {[dict get $job load] + 1}]
         set values [dict create]
         foreach segment [dict get $job segments] {
+            set column [expr {[dict get $segment column] + 1}]
             set case [dict get $segment case]
             set factor [expr {[dict get $case {*}[lindex $slow 0]] == [lindex $slow 1] ? 2.0 : 1.0}]
             set rails [expr {[dict get $case output] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
@@ -79,7 +79,7 @@ test "flop: the clock axis stops at max_transition, also just past it" {
         lappend slews $slew
     }
     same {0.0186 0.0966 0.174 0.3294 0.6408} [lsort -unique -real $slews] "slews of the CLK decks"
-    same 35 [llength $slews] "CLK deck count"
+    same 5 [llength $slews] "CLK deck count"
 }
 
 test "flop: the slowest select state sets the CLK-to-Q delay, in either order" {
@@ -114,7 +114,7 @@ test "flop: the slower clock level sets the clear delay, in either order" {
 test "flop: a Q that has not settled before the clock edge stops the collection" {
     set results [flopcases::results rising_edge {kind rising_edge from CLK to Q} {{side S} 0}]
     set id [lindex [dict keys $results] end]
-    dict set results $id values c5 vstart 0.6
+    dict set results $id values l6.c5 vstart 0.6
     fails {D0=0 D1=0 S=1 fall slew 0.6408 load 0.3: output before the edge is 0.6 V} {
         arcs::rising_edge::collect $flopcases::context {kind rising_edge from CLK to Q} $results
     }
@@ -126,7 +126,7 @@ test "flop: a CLK-to-Q run in which Q never switches stops the characteriser" {
     set folder [file normalize $harness::scratch/stuck]
     deck::spiceinit $folder
     with_env [list SPICE_USERINIT_DIR $folder] {
-        fails {CLK>Q slew 0.0186 load 0.001: ngspice reported: .*meas tran delay .* failed!} {pool::run [list $job] $folder -workers 1}
+        fails {CLK>Q slew 0.0186: ngspice reported: .*meas tran delay .* failed!} {pool::run [list $job] $folder -workers 1}
     }
 }
 

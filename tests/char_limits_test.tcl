@@ -70,17 +70,20 @@ test "window: shortest step for short ramps, ten picoseconds for long ones" {
         "stop at 2.5 ns and 1 fF"
 }
 
-test "window: each load of a deck gets its own transient and stop time" {
+test "window: each slew and load of a deck gets its own transient and stop time" {
     set description [cell::load cells regcells_inv_1]
     set context [dict create cell $description corner [corners::get typ_1p20V_25C] prefix inv netlist inv.spice]
     set job [lindex [arcs::combinational::jobs $context {kind combinational from A to Y}] 0]
-    set stops [dict get $job stops]
+    set stops [dict get $job stops 0]
     same [llength $library::loads] [llength $stops] "stop times"
     foreach load $library::loads stop $stops {
         near [dict get [arcs::combinational::window 0.0186 $load] stop] $stop 1e-9 "stop at $load pF"
     }
     set deck [dict get $job deck]
-    same [llength $library::loads] [regexp -all -line {^tran } $deck] "transients in the deck"
+    set count [expr {[llength $library::slews] * [llength $library::loads]}]
+    same $count [regexp -all -line {^tran } $deck] "transients in the deck"
+    same $count [dict get $job transients] "transients counted"
+    same [expr {[llength $library::slews] - 1}] [regexp -all -line {^alter @va\[pwl\] = } $deck] "later slews that alter the ramp"
     set last [lindex $stops end]
     if {[lindex $stops 0] >= $last / 3} {
         error "the lightest load stops at [lindex $stops 0] s, the heaviest at $last s"

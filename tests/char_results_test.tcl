@@ -1,7 +1,7 @@
 # ngspice output tests
 
 namespace eval resultcases {
-    variable points {1e-15 2.34e-14 3.9e-14 6.48e-14 1.08e-13 1.8e-13 3e-13}
+    variable points {s0.l0 s0.l1 s0.l2 s0.l3 s0.l4 s0.l5 s0.l6}
     variable measures $arcs::combinational::measures
 }
 
@@ -14,9 +14,9 @@ proc resultcases::parse {file} {
 test "results: a clean log gives every measure" {
     set values [resultcases::parse char_good.log]
     same 7 [dict size $values] "point count"
-    same 1.786799e-11 [dict get $values 1e-15 delay]
-    same 7.523129e-11 [dict get $values 2.34e-14 slew]
-    same -4.502712e-11 [dict get $values 2.34e-14 isupply]
+    same 1.786799e-11 [dict get $values s0.l0 delay]
+    same 7.523129e-11 [dict get $values s0.l1 slew]
+    same -4.502712e-11 [dict get $values s0.l1 isupply]
 }
 
 test "results: a garbled number stops the run" {
@@ -28,7 +28,7 @@ test "results: a failed measure stops the run" {
 }
 
 test "results: a missing measure stops the run" {
-    fails {no vfinal at point 3e-13} {resultcases::parse char_missing.log}
+    fails {no vfinal at point s0.l6} {resultcases::parse char_missing.log}
 }
 
 test "results: an aborted transient stops the run" {

@@ -79,7 +79,7 @@ test "run: typical corner from the fixture netlist" {
     set tap [lindex [liberty::groups $library cell regcells_tap_1] 0]
     same {3.2256 true true {}} [lmap key {area dont_touch dont_use is_filler_cell} {liberty::value $tap $key}]
     set log [readfile $out/$runcases::typical/char.log]
-    if {![regexp {summary regcells_inv_1 typ_1p20V_25C: 98 transients, 15 decks, [0-9.]+ s CPU} $log]} {
+    if {![regexp {summary regcells_inv_1 typ_1p20V_25C: 98 transients, 3 decks, [0-9.]+ s CPU} $log]} {
         error "char.log has no inverter summary with 98 transients"
     }
 }

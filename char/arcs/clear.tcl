@@ -1,8 +1,6 @@
 # Asynchronous clear arcs of flip-flops
 
-namespace eval arcs::clear {
-    variable measures {delay slew qsupply isupply qinput iinput vstart vfinal}
-}
+namespace eval arcs::clear {}
 
 # One case per clock level, each clearing a stored one. Liberty has a single
 # table for the arc, which takes the slower of the two.
@@ -81,48 +79,24 @@ proc arcs::clear::train {description cases slew load} {
     return [dict create levels $levels ramps $ramps segments $segments stop [dict get [lindex $segments end] stop]]
 }
 
-# One deck per clear slew and load, with both clock levels as points
+# One deck per clear slew, with a transient for each load and both clock
+# levels as points
 proc arcs::clear::jobs {context arc} {
-    variable measures
     set description [dict get $context cell]
-    set name [dict get $description name]
-    set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
     set cases [cases $description $arc]
-
     set jobs {}
     set index 0
     foreach slew [library::pin_axis $description $from] {
+        set trains {}
         set column 0
         foreach load $library::loads {
-            set farads [deck::number [expr {$load * 1e-12}]]
-            set loads [lmap output [cell::outputs $description] {
-                string cat "cload_[deck::node $output] [deck::node $output] 0 $farads"
-            }]
-            set train [train $description $cases $slew $load]
-            set sources [flop::sources $description $vdd [dict get $train levels] [dict get $train ramps]]
-            set stop [dict get $train stop]
-            set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]"]
-            set points {}
-            foreach segment [dict get $train segments] {
-                set case [dict get $segment case]
-                set point [dict get $segment point]
-                lappend points $point
-                lappend control "echo point $point" {*}[arcs::measure_lines $from [dict get $case input] \
-                    $to [dict get $case output] [dict get $segment edge] [dict get $segment stop] $vdd]
-            }
-            set spec [dict create title "$from to $to, slew $slew ns, load $load pF" corner $corner \
-                netlist [dict get $context netlist] cell $description options $flop::options \
-                sources $sources loads $loads control $control]
-            lappend jobs [dict create \
-                id "[dict get $context prefix].$from-$to.s$index.l$column" \
-                label "$name $from>$to slew $slew load $load" \
-                deck [deck::text $spec] points $points measures $measures transients 1 \
-                segments [dict get $train segments] slew $index load $column]
+            lappend trains [dict replace [train $description $cases $slew $load] column $column]
             incr column
         }
+        lappend jobs [arcs::train_job $context $arc "[dict get $context prefix].$from-$to.s$index" \
+            "[dict get $description name] $from>$to slew $slew" "$from to $to, slew $slew ns" $index $trains]
         incr index
     }
     return $jobs
@@ -131,7 +105,6 @@ proc arcs::clear::jobs {context arc} {
 proc arcs::clear::collect {context arc results} {
     set description [dict get $context cell]
     set name [dict get $description name]
-    set vdd [dict get $context corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
     set clock [flop::clock $description]
@@ -140,23 +113,9 @@ proc arcs::clear::collect {context arc results} {
     set count [llength $slews]
 
     # Gather the points of each clock level
-    set measured [dict create]
-    foreach id [dict keys $results] {
-        if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
-            continue
-        }
-        set job [dict get $results $id job]
-        set values [dict get $results $id values]
-        set slew [lindex $slews [dict get $job slew]]
-        set load [lindex $loads [dict get $job load]]
-        foreach segment [dict get $job segments] {
-            set case [dict get $segment case]
-            set what "$name $from>$to $clock=[dict get $case clock] slew $slew load $load"
-            set point [arcs::point [dict get $values [dict get $segment point]] [dict get $case output] \
-                [dict get $segment edge] [dict get $segment stop] $load $vdd $what]
-            dict set measured $case [dict get $job slew] [dict get $job load] $point
-        }
-    }
+    set measured [arcs::train_points $context $arc $results [list apply {{clock case} {
+        string cat $clock = [dict get $case clock]
+    }} $clock]]
     if {[dict size $measured] != 2} {
         error "$name $from>$to: [dict size $measured] of 2 clock levels were measured"
     }

@@ -98,7 +98,9 @@ proc arcs::combinational::measure_lines {from to case window vdd} {
         "meas tran vfinal find v($output_node) at=$end"]
 }
 
-# One deck per case and input slew, looping over the loads
+# One deck per case, looping over the slews and within each over the loads,
+# with one transient for each load that stops once that load has settled.
+# Each slew after the first alters the input's ramp.
 proc arcs::combinational::jobs {context arc} {
     variable measures
     variable lead
@@ -108,13 +110,15 @@ proc arcs::combinational::jobs {context arc} {
     set vdd [dict get $corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
+    set input_node [deck::node $from]
     set output_node [deck::node $to]
-    set points [lmap load $library::loads {deck::number [expr {$load * 1e-12}]}]
+    set farads [lmap load $library::loads {deck::number [expr {$load * 1e-12}]}]
 
     set jobs {}
     foreach case [cases $description $arc] {
         set label [side_label [dict get $case side]]
         set input [dict get $case input]
+        set levels [expr {$input eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
 
         # Hold side inputs and load every output
         set sides {}
@@ -124,38 +128,45 @@ proc arcs::combinational::jobs {context arc} {
         set loads {}
         foreach output [cell::outputs $description] {
             set node [deck::node $output]
-            lappend loads "cload_$node $node 0 [lindex $points 0]"
+            lappend loads "cload_$node $node 0 [lindex $farads 0]"
         }
 
-        # Write a deck for each slew, with one transient for each load that
-        # stops once that load has settled
+        set control {}
+        set points {}
+        set stops [dict create]
         set index 0
         foreach slew [library::pin_axis $description $from] {
             set window [window $slew]
             set step [dict get $window step]
-            set levels [expr {$input eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
             set ramp [deck::ramp $from $lead [dict get $window ramp] {*}$levels]
-            set control {}
-            set stops {}
-            foreach load $library::loads point $points {
+            if {$index == 0} {
+                set source $ramp
+            } else {
+                regexp {pwl\((.*)\)} $ramp -> pairs
+                lappend control "alter @v$input_node\[pwl\] = \[ $pairs \]"
+            }
+            set column 0
+            foreach load $library::loads point $farads {
                 set frame [window $slew $load]
-                lappend stops [dict get $frame stop]
+                dict lappend stops $index [dict get $frame stop]
+                lappend points s$index.l$column
                 lappend control "alter cload_$output_node $point" \
                     "tran [deck::number [expr {$step / 10}]] [deck::number [dict get $frame stop]] 0 [deck::number $step]" \
-                    "echo point $point" \
+                    "echo point s$index.l$column" \
                     {*}[measure_lines $from $to $case $frame $vdd] \
                     "destroy all"
+                incr column
             }
-            set spec [dict create title "$from to $to, $input, slew $slew ns" corner $corner \
-                netlist [dict get $context netlist] cell $description \
-                sources [list $ramp {*}$sides] loads $loads control $control]
-            lappend jobs [dict create \
-                id "[dict get $context prefix].$from-$to.$label.$input.s$index" \
-                label "$name $from>$to $label $input slew $slew" \
-                deck [deck::text $spec] points $points measures $measures transients [llength $points] \
-                case $case slew $index stops $stops]
             incr index
         }
+        set spec [dict create title "$from to $to, $input" corner $corner \
+            netlist [dict get $context netlist] cell $description \
+            sources [list $source {*}$sides] loads $loads control $control]
+        lappend jobs [dict create \
+            id "[dict get $context prefix].$from-$to.$label.$input" \
+            label "$name $from>$to $label $input" \
+            deck [deck::text $spec] points $points measures $measures transients [llength $points] \
+            case $case stops $stops]
     }
     return $jobs
 }
@@ -184,7 +195,6 @@ proc arcs::combinational::collect {context arc results} {
     set to [dict get $arc to]
     set loads $library::loads
     set slews [library::pin_axis $description $from]
-    set points [lmap load $loads {deck::number [expr {$load * 1e-12}]}]
 
     # Gather the rows of each case
     set measured [dict create]
@@ -195,13 +205,17 @@ proc arcs::combinational::collect {context arc results} {
         set job [dict get $results $id job]
         set case [dict get $job case]
         set values [dict get $results $id values]
-        set slew [lindex $slews [dict get $job slew]]
-        set row {}
-        foreach key $points load $loads stop [dict get $job stops] {
-            set what "$name $from>$to [side_label [dict get $case side]] [dict get $case input] slew $slew load $load"
-            lappend row [point [dict get $values $key] $case $stop $load $vdd $what]
+        dict for {index stops} [dict get $job stops] {
+            set slew [lindex $slews $index]
+            set row {}
+            set column 0
+            foreach load $loads stop $stops {
+                set what "$name $from>$to [side_label [dict get $case side]] [dict get $case input] slew $slew load $load"
+                lappend row [point [dict get $values s$index.l$column] $case $stop $load $vdd $what]
+                incr column
+            }
+            dict set measured $case $index $row
         }
-        dict set measured $case [dict get $job slew] $row
     }
 
     # Build the tables of each output edge

@@ -1,7 +1,6 @@
 # Clock to output arcs of flip-flops
 
 namespace eval arcs::rising_edge {
-    variable measures {delay slew qsupply isupply qinput iinput vstart vfinal}
     # Data settles this long (s) before the measured clock edge
     variable setup 1e-9
     # The clock is low at least this long (s) before a measured edge. After
@@ -27,7 +26,7 @@ proc arcs::rising_edge::cases {description arc} {
     foreach edge {rise fall} {
         set stored [expr {[flop::output $description $to 1] == ($edge eq "rise")}]
         foreach state [flop::states $description $stored] {
-            lappend found [dict create number $number side $state output $edge stored $stored]
+            lappend found [dict create number $number side $state input rise output $edge stored $stored]
             incr number
         }
     }
@@ -124,56 +123,29 @@ proc arcs::rising_edge::train {description cases slew load setup} {
     return [dict create levels $levels ramps $ramps segments $segments stop [dict get [lindex $segments end] stop]]
 }
 
-# The deck of one clock slew and load, with every case as one point
-proc arcs::rising_edge::job {context arc slew index load column {setup ""}} {
-    variable measures
+# The deck of one clock slew, with a transient for each load given by its
+# index and every case as one point
+proc arcs::rising_edge::job {context arc slew index columns {setup ""}} {
     if {$setup eq ""} {
         set setup $arcs::rising_edge::setup
     }
     set description [dict get $context cell]
-    set name [dict get $description name]
-    set corner [dict get $context corner]
-    set vdd [dict get $corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
-    set farads [deck::number [expr {$load * 1e-12}]]
-    set loads [lmap pin [cell::outputs $description] {
-        string cat "cload_[deck::node $pin] [deck::node $pin] 0 $farads"
-    }]
     set cases [order $description [cases $description $arc]]
-    set train [train $description $cases $slew $load $setup]
-    set sources [flop::sources $description $vdd [dict get $train levels] [dict get $train ramps]]
-    set stop [dict get $train stop]
-
-    set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]"]
-    set points {}
-    foreach segment [dict get $train segments] {
-        set case [dict get $segment case]
-        set point [dict get $segment point]
-        lappend points $point
-        lappend control "echo point $point" \
-            {*}[arcs::measure_lines $from rise $to [dict get $case output] [dict get $segment edge] [dict get $segment stop] $vdd]
-    }
-    set spec [dict create title "$from to $to, slew $slew ns, load $load pF" corner $corner \
-        netlist [dict get $context netlist] cell $description options $flop::options \
-        sources $sources loads $loads control $control]
-    return [dict create \
-        id "[dict get $context prefix].$from-$to.s$index.l$column" \
-        label "$name $from>$to slew $slew load $load" \
-        deck [deck::text $spec] points $points measures $measures transients 1 \
-        segments [dict get $train segments] slew $index load $column]
+    set trains [lmap column $columns {
+        dict replace [train $description $cases $slew [lindex $library::loads $column] $setup] column $column
+    }]
+    return [arcs::train_job $context $arc "[dict get $context prefix].$from-$to.s$index" \
+        "[dict get $description name] $from>$to slew $slew" "$from to $to, slew $slew ns" $index $trains]
 }
 
 proc arcs::rising_edge::jobs {context arc} {
-    set description [dict get $context cell]
+    set columns [lsearch -all $library::loads *]
     set jobs {}
     set index 0
-    foreach slew [library::pin_axis $description [dict get $arc from]] {
-        set column 0
-        foreach load $library::loads {
-            lappend jobs [job $context $arc $slew $index $load $column]
-            incr column
-        }
+    foreach slew [library::pin_axis [dict get $context cell] [dict get $arc from]] {
+        lappend jobs [job $context $arc $slew $index $columns]
         incr index
     }
     return $jobs
@@ -182,30 +154,15 @@ proc arcs::rising_edge::jobs {context arc} {
 proc arcs::rising_edge::collect {context arc results} {
     set description [dict get $context cell]
     set name [dict get $description name]
-    set vdd [dict get $context corner vdd]
     set from [dict get $arc from]
     set to [dict get $arc to]
     set slews [library::pin_axis $description $from]
     set loads $library::loads
 
     # Gather the points of each case
-    set measured [dict create]
-    foreach id [dict keys $results] {
-        if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
-            continue
-        }
-        set job [dict get $results $id job]
-        set values [dict get $results $id values]
-        set slew [lindex $slews [dict get $job slew]]
-        set load [lindex $loads [dict get $job load]]
-        foreach segment [dict get $job segments] {
-            set case [dict get $segment case]
-            set what "$name $from>$to [flop::label [dict get $case side]] [dict get $case output] slew $slew load $load"
-            set point [arcs::point [dict get $values [dict get $segment point]] [dict get $case output] \
-                [dict get $segment edge] [dict get $segment stop] $load $vdd $what]
-            dict set measured $case [dict get $job slew] [dict get $job load] $point
-        }
-    }
+    set measured [arcs::train_points $context $arc $results {apply {{case} {
+        string cat [flop::label [dict get $case side]] " " [dict get $case output]
+    }}}]
 
     # Keep the slowest data state for timing and the mean for energy
     set contributions {}

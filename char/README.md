@@ -97,7 +97,7 @@ Every input needs a `hidden` arc or another arc that measures its capacitance.
 
 ## Measurements
 
-Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. For a combinational arc, one deck covers one input slew, and a control loop steps through the seven loads. The table entries are as follows.
+Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. For a combinational arc, one deck covers one side state and input edge. Its control block steps through the slews, altering the input's ramp, and for each slew through the seven loads, each in a transient of its own that stops once that load has settled. The deck thus starts ngspice and loads the models once for 49 transients. The table entries are as follows.
 
 | entry | measurement |
 |---|---|
@@ -120,7 +120,7 @@ The run stops with an error, and writes no new library, when ngspice reports an 
 
 ## Flip-flop measurements
 
-A flip-flop's clock and clear arcs are measured in edge trains. One deck covers one input slew and one load, and a single transient steps through every case of the arc in turn, so each case costs one edge rather than a whole run with its own preparation. Each deck starts with the clear asserted and releases it at 0.2 ns. Each case's measured window runs from its edge until the output has settled with the deck's load (3 ns plus 40 ns per pF after the input ramp), and the next case starts after that window. Edges of the preparation, data edges and the clock fall after a window use the first index slew.
+A flip-flop's clock and clear arcs are measured in edge trains. One deck covers one input slew, with a transient for each load, and each transient steps through every case of the arc in turn, so each case costs one edge rather than a whole run with its own preparation. The timing of a train follows its load, so each later transient alters every input's waveform and the load. Each transient starts with the clear asserted and releases it at 0.2 ns. Each case's measured window runs from its edge until the output has settled with the deck's load (3 ns plus 40 ns per pF after the input ramp), and the next case starts after that window. Edges of the preparation, data edges and the clock fall after a window use the first index slew.
 
 | arc | cases, of which timing takes the slowest and energy the mean |
 |---|---|
