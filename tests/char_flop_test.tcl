@@ -400,3 +400,26 @@ test "flop: hidden power groups come in the order of the stored levels, whicheve
     dict unset results [lindex [dict keys $results] 0]
     fails {nothing was measured when} {arcs::hidden::collect $flopcases::context $arc $results}
 }
+
+test "flop: a CLK deck runs every load, each later one altering the waveforms and the load" {
+    set job [lindex [arcs::rising_edge::jobs $flopcases::context {kind rising_edge from CLK to Q}] 0]
+    set deck [dict get $job deck]
+    set count [llength $library::loads]
+    same $count [regexp -all -line {^tran } $deck] "transients"
+    same $count [dict get $job transients] "transients counted"
+    same [expr {$count - 1}] [regexp -all -line {^alter @vclk\[pwl\] = \[ } $deck] "later clock waveforms"
+    same [expr {$count - 1}] [regexp -all -line {^alter cload_q } $deck] "later loads"
+    same 1 [regexp -all -line {^cload_q q 0 1e-15$} $deck] "first load"
+    regexp -line {^tran \S+ (\S+) } $deck -> first
+    set last [lindex [regexp -all -inline -line {^tran \S+ (\S+) } $deck] end]
+    if {$last <= $first} {
+        error "the train at 0.3 pF stops at $last s, no later than the one at 1 fF at $first s"
+    }
+    set segments [dict get $job segments]
+    same [list 0 [expr {$count - 1}]] [lmap segment [list [lindex $segments 0] [lindex $segments end]] {dict get $segment column}] \
+        "loads of the first and last segment"
+    same [lmap segment $segments {dict get $segment point}] [dict get $job points] "points of the segments"
+    if {![string match l0.c* [lindex [dict get $job points] 0]]} {
+        error "first point [lindex [dict get $job points] 0]"
+    }
+}

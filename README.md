@@ -45,7 +45,8 @@ make test    # unit tests, full build, signoff run
 with OpenROAD (`tech/pin_access.tcl`), which fails when the router cannot reach a
 pin from a Metal2 track. The committed views in `lib/`, `lef/` and
 `verilog/` must equal the rebuilt ones, and `make views` copies the rebuilt ones over
-them.
+them. It also copies the seeds of the constraint searches to `char/seeds/`, from which
+the next characterisation starts.
 
 `make compare` runs the compare bench at tt, ss and ff and writes `doc/compare.rst`,
 which sets the extracted flip-flop beside the kit's `sg13g2_mux2_1` with
@@ -54,7 +55,9 @@ Its rows on CLK-to-Q at tt and ss and on the held-bit energy at tt gate sign-off
 and its other rows are stretch rows that gate nothing.
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`, then prints the
-open items, the characterisation and bench CPU minutes and the minutes of each stage. CI
+open items, the characterisation and bench CPU minutes and the minutes of each stage. It
+fails when a cell's transient count at a corner exceeds its count in `char/budget.tcl`,
+because a count holds on a loaded machine where CPU minutes do not. CI
 must pass on a machine with two cores within 110 minutes. To measure that figure, run the
 whole CI on a clean clone pinned to two cores:
 

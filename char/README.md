@@ -132,7 +132,7 @@ A flip-flop's clock and clear arcs are measured in edge trains. One deck covers 
 
 Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). A setup probe stores the old level with a clock pulse, and a hold probe stores the new level and then sets the old data up. The pin then moves to the new level with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD.
 
-The preparation of a case is simulated once. A state job runs it up to 0.1 ns after the stored level is ready and records every net of the subckt and the output there. Each probe of the case then starts from those voltages as `.ic` lines, without `uic`, so the operating point holds every net at its stored voltage and the transient covers only what follows, with every time shifted by the capture. A probe fails the run when the output leaves the stored level between the operating point and its first ramp. With `uic` instead, a boundary moved by 3 ps or more. Recovery probes hold the clear from the start and need no stored state.
+The preparation of a case is simulated once. A state job runs it up to 0.1 ns after the stored level is ready and records every net of the subckt and the output there. Each probe of the case then starts from those voltages as `.ic` lines, without `uic`, so the operating point holds every net at its stored voltage and the transient covers only what follows, with every time shifted by the capture. A probe fails the run when the output leaves the stored level between the operating point and its first ramp. With `uic` instead, a boundary moved by 3 ps or more. Recovery probes hold the clear from the start and need no stored state. Without seeds, the stored-state probes of commit 8da4246 gave the libraries of 435f9ad at tt, ss and ff to the last digit, whose probes cleared and stored the flip-flop in every run.
 
 A search with a seed probes the seed's captured and missed x first. Where these bracket the boundary, the search ends with them. Otherwise it gallops from the seed in steps of the seed's tolerance, doubling each time. A search without a seed gallops from the kind's start value in steps of 8 ps or a tenth of the slower ramp, and the grid points of one row then run along the clock axis in turn, each started from the trend of the boundaries before it. Once the outcome flips, the bracket is halved until it is 2 ps or 2% of the boundary wide. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run. The probes of one case that are due at the same time share one ngspice run, each in a transient of its own, with the sources altered between them (`alter @vd1[pwl] = [ ... ]`), so the start-up and the model loading are paid once.
 
