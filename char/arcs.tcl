@@ -90,8 +90,9 @@ proc arcs::point {values output start stop load vdd what} {
 # and stop, and each segment a dict of case, point, edge and stop, with the
 # input and output edges of its case. The first train's waveforms are the
 # sources, and every later train alters them and the loads before its
-# transient. Points and segments are renamed l<column>.<point>.
-proc arcs::train_job {context arc id label title index trains} {
+# transient. Points and segments are renamed l<column>.<point>. The options
+# default to those of every flip-flop run.
+proc arcs::train_job {context arc id label title index trains {options ""}} {
     set description [dict get $context cell]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
@@ -128,8 +129,11 @@ proc arcs::train_job {context arc id label title index trains} {
         }
         lappend control "destroy all"
     }
+    if {$options eq ""} {
+        set options $flop::options
+    }
     set spec [dict create title $title corner $corner netlist [dict get $context netlist] cell $description \
-        options $flop::options sources $sources loads $loads control $control]
+        options $options sources $sources loads $loads control $control]
     return [dict create id $id label $label deck [deck::text $spec] points $points \
         measures $arcs::measures transients [llength $trains] \
         segments $segments slew $index]

@@ -6,6 +6,12 @@ namespace eval arcs::rising_edge {
     # The clock is low at least this long (s) before a measured edge. After
     # 1.5 ns the fall delay at ss was 5.5 ps shorter than after 2.5 ns or more.
     variable low 3e-9
+    # Transient options of the trains. A charge tolerance of 5e-17 C took 15%
+    # fewer iterations than 1e-17 C on the train at 0.174 ns and 64.8 fF at
+    # tt, and moved no entry of this arc at tt, ss or ff by more than 1% or
+    # 0.5 ps. The clear arc keeps 1e-17 C, because 5e-17 C moved one of its
+    # slews at ss by 0.7 ps, and 1e-16 C moved a power entry here by 1.7% at ff.
+    variable options "method=gear reltol=1e-4 abstol=1e-13 chgtol=5e-17"
 }
 
 # One case per output edge and data state that stores the edge's end level
@@ -137,7 +143,8 @@ proc arcs::rising_edge::job {context arc slew index columns {setup ""}} {
         dict replace [train $description $cases $slew [lindex $library::loads $column] $setup] column $column
     }]
     return [arcs::train_job $context $arc "[dict get $context prefix].$from-$to.s$index" \
-        "[dict get $description name] $from>$to slew $slew" "$from to $to, slew $slew ns" $index $trains]
+        "[dict get $description name] $from>$to slew $slew" "$from to $to, slew $slew ns" $index $trains \
+        $arcs::rising_edge::options]
 }
 
 proc arcs::rising_edge::jobs {context arc} {

@@ -153,7 +153,7 @@ A unit test compares one train with separate single-edge decks run with the form
 
 Leakage is measured for every input state with each stored level that the clear allows (48 states for the multiplexed flip-flop). One transient for each stored level and clock level stores the level and then steps through every input state of that group, holding each for 3 ns, at whose end it records every net of the subckt. An operating point with those voltages as `.nodeset` then gives the leakage, so the latches keep their state while floating nodes reach their DC level. The current at the end of the transient alone can be 50 times too high, because nodes that the last edges pushed below ground recover only through leakage. The `when` conditions name the output, for example `D0&!D1&!S&!CLK&RESET_B&Q`.
 
-The longest transient step of these runs is 50 ps at every slew, because the step control resolves the edges. Every flip-flop deck runs with `method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17`, and combinational decks with a reltol of 1e-5.
+The longest transient step of these runs is 50 ps at every slew, because the step control resolves the edges. Every flip-flop deck runs with `method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17`, except the clock trains, which run with `chgtol=5e-17`, and combinational decks with a reltol of 1e-5. Against 1e-17 C, the clock trains with 5e-17 C moved no entry at tt, ss or ff by more than 1% or 0.5 ps. The probes and the other trains keep 1e-17 C.
 
 ## Log
 
