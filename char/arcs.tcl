@@ -139,6 +139,17 @@ proc arcs::train_job {context arc id label title index trains {options ""}} {
         segments $segments slew $index]
 }
 
+# The job and values of every result whose id starts with a prefix, in turn
+proc arcs::matching {results prefix} {
+    set found {}
+    dict for {id result} $results {
+        if {[string match "$prefix*" $id]} {
+            lappend found [dict get $result job] [dict get $result values]
+        }
+    }
+    return $found
+}
+
 # The measured points of a train arc, as a dict of case, slew index and
 # load index to delay, slew, energy and capacitance, and the label of a case
 proc arcs::train_points {context arc results label} {
@@ -149,12 +160,7 @@ proc arcs::train_points {context arc results label} {
     set to [dict get $arc to]
     set slews [library::pin_axis $description $from]
     set measured [dict create]
-    foreach id [dict keys $results] {
-        if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
-            continue
-        }
-        set job [dict get $results $id job]
-        set values [dict get $results $id values]
+    foreach {job values} [matching $results "[dict get $context prefix].$from-$to."] {
         set slew [lindex $slews [dict get $job slew]]
         foreach segment [dict get $job segments] {
             set case [dict get $segment case]

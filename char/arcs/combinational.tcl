@@ -198,13 +198,8 @@ proc arcs::combinational::collect {context arc results} {
 
     # Gather the rows of each case
     set measured [dict create]
-    foreach id [dict keys $results] {
-        if {![string match "[dict get $context prefix].$from-$to.*" $id]} {
-            continue
-        }
-        set job [dict get $results $id job]
+    foreach {job values} [arcs::matching $results "[dict get $context prefix].$from-$to."] {
         set case [dict get $job case]
-        set values [dict get $results $id values]
         dict for {index stops} [dict get $job stops] {
             set slew [lindex $slews $index]
             set row {}

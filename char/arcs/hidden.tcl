@@ -195,18 +195,14 @@ proc arcs::hidden::collect {context arc results} {
 
     # Gather energy (pJ) and charge over swing (pF) of each edge
     set measured [dict create]
-    foreach id [dict keys $results] {
-        if {![string match "[dict get $context prefix].$pin.hidden.*" $id]} {
-            continue
-        }
-        set job [dict get $results $id job]
+    foreach {job points} [arcs::matching $results "[dict get $context prefix].$pin.hidden."] {
         set case [dict get $job case]
         set stored [dict get $case stored]
         set away [dict get $case away]
         set back [expr {$away eq "rise" ? "fall" : "rise"}]
         foreach window [dict get $job windows] {
             set index [dict get $window slew]
-            set values [dict get $results $id values s$index]
+            set values [dict get $points s$index]
             set what "$name $pin hidden [when $description $stored] slew [lindex $slews $index]"
             foreach output [cell::outputs $description] {
                 set rail [expr {[flop::output $description $output $stored] * $vdd}]
