@@ -7,6 +7,8 @@ namespace eval bench {
     variable cpu 0.0
     variable started [clock milliseconds]
     variable script {cd "$1" || exit 97; log=$2; shift 2; "$@" >"$log" 2>&1; status=$?; times; exit $status}
+    variable session_script {cd "$1" || exit 97; shift; "$@" 2>&1; echo "ngspice exit $?"; times}
+    variable sessions [dict create]
     # Lines that void a run, in any case
     variable trouble {
         {^\s*error}
@@ -115,6 +117,31 @@ proc bench::has_net {lines net} {
     return 0
 }
 
+# List the inner nets of a subcircuit, in lower case
+proc bench::nets {lines} {
+    set ports [lmap port [lrange [words [lindex $lines 0]] 2 end] {
+        if {[string first = $port] >= 0} continue
+        string tolower $port
+    }]
+    set result {}
+    foreach words [devices $lines] {
+        switch -- [string tolower [string index [lindex $words 0] 0]] {
+            x - m {set nets [lrange $words 1 4]}
+            c - r {set nets [lrange $words 1 2]}
+            default {error "[lindex $words 0] is a device that the bench does not know"}
+        }
+        foreach net [lmap net $nets {string tolower $net}] {
+            if {$net ni $ports && $net ni $result} {
+                lappend result $net
+            }
+        }
+    }
+    if {![llength $result]} {
+        error "[lindex [words [lindex $lines 0]] 1] has no inner nets"
+    }
+    return $result
+}
+
 # Copy a subcircuit with an inner net as its last port
 proc bench::expose {lines net name} {
     set header [words [lindex $lines 0]]
@@ -205,7 +232,6 @@ proc bench::simulator {} {
 # A measure named in may_fail can fail without voiding the run, and its value
 # is then missing from the output.
 proc bench::simulate {folder name deck {may_fail {}}} {
-    variable trouble
     variable runs
     variable script
     variable cpu
@@ -225,17 +251,23 @@ proc bench::simulate {folder name deck {may_fail {}}} {
         }
         error "ngspice failed on $name.sp in $folder: [lindex [split $times \n] end]"
     }
+    scan $output "$name.sp in $folder" $may_fail
+    return $output
+}
+
+# Stop on any line that voids a run
+proc bench::scan {output where may_fail} {
+    variable trouble
     foreach line [split $output \n] {
         if {[failed_measure $line $may_fail]} {
             continue
         }
         foreach pattern $trouble {
             if {[regexp -nocase -- $pattern $line]} {
-                error "ngspice reported \"[string trim $line]\" on $name.sp in $folder"
+                error "ngspice reported \"[string trim $line]\" on $where"
             }
         }
     }
-    return $output
 }
 
 # Tell whether a line reports the failure of a measure that may fail
@@ -260,6 +292,108 @@ proc bench::child_cpu {text} {
     }
     regexp {([0-9]+)m([0-9.]+)s\s+([0-9]+)m([0-9.]+)s} [lindex $lines 1] -> user_minutes user_seconds system_minutes system_seconds
     return [expr {60 * ($user_minutes + $system_minutes) + $user_seconds + $system_seconds}]
+}
+
+# Start ngspice in pipe mode on a circuit without analyses. One session holds
+# many analyses, so the start-up and model loading are paid once.
+proc bench::open_session {folder name deck} {
+    variable runs
+    variable sessions
+    variable session_script
+    incr runs
+    writefile [file join $folder $name.sp] $deck
+    set ::env(OMP_NUM_THREADS) 1
+    set session [open |[list sh -c $session_script sh $folder {*}[simulator] -p $name.sp 2>@1] r+]
+    fconfigure $session -buffering full -translation lf
+    set log [open [file join $folder $name.log] w]
+    dict set sessions $session [dict create name $name folder $folder log $log sent 0]
+    return $session
+}
+
+# Send commands to a session and return what ngspice printed for them.
+# The reply is read up to the echo of a marker sent after the commands.
+proc bench::command {session commands {may_fail {}}} {
+    variable sessions
+    if {![dict exists $sessions $session]} {
+        error "no open ngspice session $session"
+    }
+    dict with sessions $session {}
+    set where "$name.sp in $folder"
+    incr sent
+    dict set sessions $session sent $sent
+    set marker "bench marker $sent"
+    if {[catch {
+        puts $session [join [concat $commands [list "echo $marker"]] \n]
+        flush $session
+    }]} {
+        stopped $session $where
+    }
+
+    set lines {}
+    while {[gets $session line] >= 0} {
+        puts $log $line
+        if {[string trim $line] eq $marker} {
+            set output [join $lines \n]
+            if {[catch {scan $output $where $may_fail} message]} {
+                catch {close_session $session}
+                error $message
+            }
+            return $output
+        }
+        lappend lines $line
+    }
+    stopped $session $where [join $lines \n]
+}
+
+# Report a session whose ngspice ended before it answered
+proc bench::stopped {session where {read ""}} {
+    catch {close_session $session $read} message
+    error "ngspice stopped early on $where: $message"
+}
+
+# Quit a session, count its CPU time and check its exit status. Output that
+# was read already is passed on, because it may hold the end of the run.
+proc bench::close_session {session {read ""}} {
+    variable sessions
+    variable cpu
+    if {![dict exists $sessions $session]} {
+        error "no open ngspice session $session"
+    }
+    dict with sessions $session {}
+    dict unset sessions $session
+    catch {
+        puts $session quit
+        flush $session
+    }
+    set rest ""
+    catch {set rest [read $session]}
+    puts -nonewline $log $rest
+    set rest "$read\n$rest"
+    close $log
+    catch {close $session}
+    if {![catch {child_cpu $rest} seconds]} {
+        set cpu [expr {$cpu + $seconds}]
+    }
+    if {![regexp -line {^ngspice exit ([0-9]+)$} $rest -> status]} {
+        error "ngspice on $name.sp in $folder ended without an exit status"
+    }
+    if {$status != 0} {
+        error "ngspice failed on $name.sp in $folder with exit status $status"
+    }
+}
+
+# Close every open session, reporting the first failure
+proc bench::close_sessions {} {
+    variable sessions
+    set failure ""
+    foreach session [dict keys $sessions] {
+        if {[catch {close_session $session} message] && $failure eq ""} {
+            set failure $message
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
 }
 
 # Read named values, each printed once. Names in optional may be missing.
@@ -524,6 +658,65 @@ proc bench::pwl {name nodes level ramps} {
     return "$name $nodes pwl([join $points])"
 }
 
+# Build the points of a PWL source as a vector for alter
+proc bench::vector {level ramps} {
+    set points [list 0 $level]
+    foreach ramp $ramps {
+        lassign $ramp start from end to
+        lappend points [time_ns $start] $from [time_ns $end] $to
+    }
+    return "\[ [join $points] \]"
+}
+
+# Print the value of each node at the end of a transient, as state_0 and on
+proc bench::state_commands {nodes} {
+    set commands [list "let last = length(time) - 1"]
+    set names {}
+    set index 0
+    foreach node $nodes {
+        lappend commands "let state_$index = v($node)\[last\]"
+        lappend names state_$index
+        incr index
+    }
+    lappend commands "print [join $names]"
+    return $commands
+}
+
+# Read a stored state in the order of its nodes
+proc bench::state_values {output nodes} {
+    set names {}
+    for {set index 0} {$index < [llength $nodes]} {incr index} {
+        lappend names state_$index
+    }
+    set values [values $output $names]
+    return [lmap name $names {dict get $values $name}]
+}
+
+# Set each node to its stored value at the operating point. Without uic the
+# operating point is solved with these nodes held, so every other node and
+# every device settles consistently before the transient starts.
+proc bench::initial_conditions {nodes values} {
+    if {[llength $nodes] != [llength $values] || ![llength $nodes]} {
+        error "[llength $values] stored values for [llength $nodes] nodes"
+    }
+    set lines {}
+    set line ".ic"
+    foreach node $nodes value $values {
+        if {![number $value]} {
+            error "the stored value \"$value\" of $node is no number"
+        }
+        append line " v($node)=$value"
+        if {[string length $line] > 70} {
+            lappend lines $line
+            set line "+"
+        }
+    }
+    if {$line ne "+"} {
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # Sum up the runs, their CPU time and the wall time
 proc bench::usage {name} {
     variable runs
@@ -535,7 +728,14 @@ proc bench::usage {name} {
 
 # Run a bench, exiting with 1 on any error
 proc bench::main {name script} {
-    if {[catch {uplevel #0 $script} message]} {
+    set failed [catch {uplevel #0 $script} message]
+
+    # Count the CPU time of sessions left open
+    if {[catch {close_sessions} closing] && !$failed} {
+        set failed 1
+        set message $closing
+    }
+    if {$failed} {
         puts stderr "$name: $message"
         say [usage $name]
         exit 1

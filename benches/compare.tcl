@@ -5,8 +5,10 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 # Every design sees the same 0.0186 ns ramps, 0.0234 pF on Q and 50% points.
 # Timing probes come in pairs of CLK edges: a preparing edge stores the old
 # level, and the probed edge sees the data move to the new level at the
-# arrival time after the CLK 50% point. Energy decks run a 10 ns clock with
-# D0 (or the mux's A0) tied to Q, as in a storage bit of a register file.
+# arrival time after the CLK 50% point. The preparing edge is simulated once
+# for each old level, and every probe starts from its stored node voltages in
+# an ngspice session of that level. Energy decks run a 10 ns clock with D0 (or
+# the mux's A0) tied to Q, as in a storage bit of a register file.
 namespace eval compare {
     variable sharp 0.0186
     variable load 0.0234p
@@ -38,6 +40,13 @@ namespace eval compare {
     variable pause 12.0
 
     variable directions {rise fall}
+
+    # Timing probes start from the state that the preparing edge of a first
+    # probe leaves at this time (ns), before the data of the earliest arrival
+    # moves
+    variable store 4.4
+    variable states [dict create]
+    variable sessions [dict create]
 }
 
 # Designs and the data path of each
@@ -255,21 +264,176 @@ proc compare::judge {probes values vdd edges} {
     return $results
 }
 
-# Simulate a list of probes in one deck
+# Data pins of a design: D0, D1 and S of the flip-flop, or A0, A1 and S of the mux
+proc compare::pins {name} {
+    if {[dict get [design $name] path] eq "d0"} {
+        return {data zero zero}
+    }
+    return {zero data one}
+}
+
+# Old level of Q before a probe of a direction
+proc compare::old {direction} {
+    return [expr {$direction eq "rise" ? 0 : 1}]
+}
+
+# Circuit of a design between its sources, without analyses
+proc compare::circuit {title name load vdd sources} {
+    variable options
+    set lines [list "* $title" ".include \"[bench::setting HEADER]\""]
+    foreach path [netlists $name] {
+        lappend lines ".include \"$path\""
+    }
+    lappend lines ".options [dict get $options timing]" {*}[instances $name {*}[pins $name]] \
+        "vzero zero 0 0" "vone one 0 $vdd" {*}$sources "vvdd vddd 0 $vdd" "cload q 0 $load" .end
+    return "[join $lines \n]\n"
+}
+
+# Store the old level of each direction with a preparing edge, as the first
+# probe of a timing deck does, and keep every node's voltage
+proc compare::prepare {folder name} {
+    variable states
+    variable sharp
+    variable high
+    variable first
+    variable setup
+    variable release
+    variable store
+    variable max_step
+    variable load
+    variable directions
+    set vdd [bench::vdd]
+    set clock [list [bench::ramp $first $sharp 0 $vdd] [bench::ramp [expr {$first + $high}] $sharp $vdd 0]]
+    set sources [list "vdata data 0 pwl(0 0)" [bench::pwl vclk "clk 0" 0 $clock] \
+        [bench::pwl vrst "rst 0" 0 [list [bench::ramp $release $sharp 0 $vdd]]]]
+    set session [bench::open_session $folder ${name}_preparation \
+        [circuit "preparation of the old levels of $name" $name $load $vdd $sources]]
+    set nodes [nodes $name]
+    foreach direction $directions {
+        set old [old $direction]
+        set ramps {}
+        if {$old} {
+            lappend ramps [bench::ramp [expr {$first - $setup}] $sharp 0 $vdd]
+        }
+        set commands [list "alter @vdata\[pwl\] = [bench::vector 0 $ramps]" "echo preparation: $name, old level $old" \
+            "tran 1p [ns $store] 0 $max_step" {*}[bench::state_commands $nodes] "destroy all"]
+        set values [bench::state_values [bench::command $session $commands] $nodes]
+        set stored [expr {[lindex $values [lsearch -exact $nodes q]] / $vdd}]
+        if {$old ? $stored < 0.9 : $stored > 0.1} {
+            error "$name: Q is [format %.1f [expr {100 * $stored}]]% of VDD after the preparing edge, so the old level $old was not stored"
+        }
+        dict set states [list $folder $name] $direction [dict create nodes $nodes values $values]
+    }
+    bench::close_session $session
+}
+
+# Times of a probe from the stored state (ns): its edge, the data move and
+# the end keep their places after the preparing edge
+proc compare::stored_times {arrival} {
+    variable first
+    variable period
+    variable setup
+    variable store
+    variable sharp
+    if {$arrival < -1000 * $setup || $arrival > 1000 * ($period - $setup - 0.1)} {
+        error "arrival $arrival ps is outside the probe's cycle"
+    }
+    set edge [expr {$first + $period - $store}]
+    set move [expr {$edge + $arrival / 1000.0}]
+    if {$move - $sharp / 0.6 / 2 <= 0} {
+        error "data arriving $arrival ps after the edge moves before the state stored at $store ns"
+    }
+    return [dict create edge $edge move $move end [expr {$edge + $period - 1.05}]]
+}
+
+# Open the session of a design and direction on first use
+proc compare::session {folder name direction} {
+    variable sessions
+    variable states
+    variable sharp
+    variable high
+    variable load
+    set design [list $folder $name]
+    if {[dict exists $sessions $design $direction]} {
+        return [dict get $sessions $design $direction]
+    }
+    if {![dict exists $states $design $direction]} {
+        prepare $folder $name
+    }
+    set vdd [bench::vdd]
+    set edge [dict get [stored_times 0] edge]
+    set clock [list [bench::ramp $edge $sharp 0 $vdd] [bench::ramp [expr {$edge + $high}] $sharp $vdd 0]]
+    set level [expr {[old $direction] * $vdd}]
+    set state [dict get $states $design $direction]
+    set sources [list "vdata data 0 $level" [bench::pwl vclk "clk 0" 0 $clock] "vrst rst 0 $vdd" \
+        [bench::initial_conditions [dict get $state nodes] [dict get $state values]]]
+    set session [bench::open_session $folder ${name}_$direction \
+        [circuit "timing of $name from the stored old level of a $direction" $name $load $vdd $sources]]
+    dict set sessions $design $direction $session
+    return $session
+}
+
+# Quit the sessions of a design and forget its stored states
+proc compare::finish {folder name} {
+    variable sessions
+    variable states
+    set design [list $folder $name]
+    dict unset states $design
+    if {![dict exists $sessions $design]} {
+        return
+    }
+    set open [dict get $sessions $design]
+    dict unset sessions $design
+    dict for {direction session} $open {
+        bench::close_session $session
+    }
+}
+
+# Commands of one probe from the stored state
+proc compare::probe_commands {probe tag load vdd} {
+    variable sharp
+    variable high
+    variable max_step
+    set direction [dict get $probe direction]
+    set old [old $direction]
+    set moments [stored_times [dict get $probe arrival]]
+    dict with moments {}
+    set extreme [expr {$direction eq "rise" ? "min" : "max"}]
+    set ramps [list [bench::ramp $move $sharp [expr {$old * $vdd}] [expr {!$old * $vdd}]]]
+    return [list "alter cload = $load" "alter @vdata\[pwl\] = [bench::vector [expr {$old * $vdd}] $ramps]" \
+        "echo probe $tag: $direction, arrival [dict get $probe arrival] ps, load $load" \
+        "tran 1p [ns $end] 0 $max_step" \
+        "meas tran q_start find v(q) at=0" \
+        "meas tran qp_0 find v(q) at=[ns [expr {$edge - 0.05}]]" \
+        "meas tran qs_0 $extreme v(q) from=[ns [expr {$edge + $high + 0.5}]] to=[ns $end]" \
+        "meas tran tq_0 when v(q)=[expr {$vdd / 2}] $direction=1 from=[ns $edge] to=[ns $end]" \
+        "destroy all"]
+}
+
+# Judge a probe from the stored state, checking that Q starts at the old level
+proc compare::stored_judge {name probe values vdd} {
+    set old [old [dict get $probe direction]]
+    set start [expr {[dict get $values q_start] / $vdd}]
+    if {$old ? $start < 0.9 : $start > 0.1} {
+        error "$name: Q is [format %.1f [expr {100 * $start}]]% of VDD at the start of the probe, so the stored state does not hold the old level $old"
+    }
+    return [lindex [judge [list $probe] $values $vdd [list 0 [dict get [stored_times 0] edge]]] 0]
+}
+
+# Simulate a list of probes, each from the stored old level of its direction
 proc compare::probe {folder name tag probes {load ""}} {
     if {$load eq ""} {
         set load $compare::load
     }
     set vdd [bench::vdd]
-    set deck [timing_deck $name $probes $load $vdd]
-    set names {}
-    set optional {}
-    for {set index 0} {$index < [llength $probes]} {incr index} {
-        lappend names qp_$index qs_$index
-        lappend optional tq_$index
+    set results {}
+    foreach probe $probes {
+        set session [session $folder $name [dict get $probe direction]]
+        set output [bench::command $session [probe_commands $probe $tag $load $vdd] tq_0]
+        set values [bench::values $output {q_start qp_0 qs_0} tq_0]
+        lappend results [stored_judge $name $probe $values $vdd]
     }
-    set output [bench::simulate $folder ${name}_$tag $deck $optional]
-    return [judge $probes [bench::values $output $names $optional] $vdd [lindex [schedule $probes] 0]]
+    return $results
 }
 
 # Bracket the latest capture: the earliest miss and the latest capture before it
@@ -343,24 +507,62 @@ proc compare::probes {direction arrivals} {
     return [lmap arrival $arrivals {dict create direction $direction arrival $arrival}]
 }
 
+# Probe arrivals that lie between a capture and a miss until the first miss
+# among them is known. As long as capture ends at one arrival, halving finds
+# the bracket that probing every arrival would, with fewer probes.
+proc compare::halve {folder name tag direction arrivals} {
+    set arrivals [lsort -integer $arrivals]
+    set captured -1
+    set missed [llength $arrivals]
+    set results {}
+    while {$missed - $captured > 1} {
+        set middle [expr {($captured + $missed) / 2}]
+        set result [lindex [probe $folder $name $tag [probes $direction [list [lindex $arrivals $middle]]]] 0]
+        lappend results $result
+        if {[dict get $result captured]} {
+            set captured $middle
+        } else {
+            set missed $middle
+        }
+    }
+    return $results
+}
+
+# Probe the setup arrival of both directions, then bracket the latest capture
+# among the coarse arrivals after it
+proc compare::coarse {folder name} {
+    variable coarse
+    variable setup
+    variable directions
+    set early [expr {round(-1000 * $setup)}]
+    if {[lindex [lsort -integer $coarse] 0] != $early} {
+        error "the coarse arrivals must start at the setup arrival of $early ps"
+    }
+    set results {}
+    foreach direction $directions {
+        set result [lindex [probe $folder $name coarse [probes $direction [list $early]]] 0]
+        lappend results $result
+        if {[dict get $result captured]} {
+            lappend results {*}[halve $folder $name coarse $direction [lrange [lsort -integer $coarse] 1 end]]
+        }
+    }
+    return $results
+}
+
 # Search the latest capture of both directions to the resolution
 proc compare::latest {folder name results} {
     variable inner
     variable resolution
     variable directions
-    set round 0
-    while 1 {
-        set probes {}
-        foreach direction $directions {
+    foreach direction $directions {
+        set round 0
+        while 1 {
             lassign [bracket [only $results $direction]] captured missed
-            if {$missed - $captured > $resolution} {
-                lappend probes {*}[probes $direction [inside $captured $missed $inner]]
+            if {$missed - $captured <= $resolution} {
+                break
             }
+            lappend results {*}[halve $folder $name latest_[incr round] $direction [inside $captured $missed $inner]]
         }
-        if {![llength $probes]} {
-            break
-        }
-        lappend results {*}[probe $folder $name latest_[incr round] $probes]
     }
     return $results
 }
@@ -442,15 +644,10 @@ proc compare::delay_at {results arrival} {
 
 # Timing of one data path
 proc compare::timing {folder name} {
-    variable coarse
     variable light
     variable directions
     variable setup
-    set results {}
-    foreach direction $directions {
-        lappend results {*}[probes $direction $coarse]
-    }
-    set results [probe $folder $name coarse $results]
+    set results [coarse $folder $name]
     set results [latest $folder $name $results]
     set results [fastest $folder $name $results]
 
@@ -458,6 +655,7 @@ proc compare::timing {folder name} {
     set early [expr {round(-1000 * $setup)}]
     set figures [dict create]
     set light_results [probe $folder $name light [concat [probes rise $early] [probes fall $early]] $light]
+    finish $folder $name
     foreach direction $directions {
         set known [only $results $direction]
         set setup_result [lindex [lmap result $known {

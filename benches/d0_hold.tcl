@@ -8,8 +8,8 @@ source [file join [file dirname [file normalize [info script]]] window.tcl]
 # on the window bench's decks with 1 fF on Q.
 namespace eval d0_hold {
     variable load 1f
-    # Start of the search (ps), near the first drawn cell's tt result
-    variable seed 260
+    # Start of the search (ps), the latest D0 fall at typ_1p20V_25C
+    variable seed 94
     # D0 falls this long (ps) before the edge for the CLK-to-Q run
     variable early 1000
 }
@@ -23,8 +23,11 @@ proc d0_hold::latest {folder} {
     variable seed
     variable load
     set window::load $load
+    window::prepare $folder [list [window::key [combination]]]
     set probe [list window::probe $folder [combination]]
-    return [bench::latest $probe $window::early $window::late $seed]
+    set latest [bench::latest $probe $window::early $window::late $seed]
+    window::finish
+    return $latest
 }
 
 # Measure CLK-to-Q fall (ps) with D0 set up long before the edge

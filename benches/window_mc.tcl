@@ -14,6 +14,10 @@ source [file join [file dirname [file normalize [info script]]] window.tcl]
 namespace eval window_mc {
     variable data 1
     variable previous 0
+    # Seed of the search (ps): the latest capture of data 1 with S 0 after a
+    # previous Q of 0 at the fastest CLK slew, at typ_1p20V_25C without
+    # mismatch on the extracted netlist
+    variable nominal 218
 }
 
 proc window_mc::combinations {slews} {
@@ -29,6 +33,7 @@ proc window_mc::combinations {slews} {
 }
 
 proc window_mc::main {} {
+    variable nominal
     set folder [bench::setting DIR]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     bench::say "window_mc: corner [bench::setting CORNER], VDD [bench::vdd] V, seed [expr {$seed eq {} ? {none} : $seed}]"
@@ -36,7 +41,8 @@ proc window_mc::main {} {
     set slews [bench::clk_slews $limit]
 
     # Search from the nominal result
-    lassign [window::search [combinations $slews] $folder $window::nominal] combination latest
+    lassign [window::search [combinations $slews] $folder $nominal] combination latest
+    window::finish
     bench::say "window_mc: worst: [window::label $combination]"
     puts "late_capture_ps = $latest"
 }

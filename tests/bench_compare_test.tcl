@@ -144,9 +144,10 @@ test "compare: garbled ngspice output is refused" {
     set settings [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file normalize build/extracted/regcells_mxdfr_1.spice] \
         REGCELLS_NGSPICE "tclsh [file normalize tests/cases/bench_fake_ngspice.tcl]" \
-        BENCH_FAKE_OUTPUT [file normalize tests/cases/bench_compare_garbled.out]]
+        BENCH_FAKE_OUTPUT [file normalize tests/cases/bench_compare_garbled.out] BENCH_FAKE_LATEST 0]
     with_env $settings {
         fails {which is no number} {compare::probe $::env(SIGNOFF_DIR) dfrbp garbled [compare::probes rise {-1000}]}
+        compare::finish $folder dfrbp
     }
 }
 
@@ -183,6 +184,7 @@ test "compare cross: the kit flip-flop's CLK-to-Q lies within 10% of the kit Lib
         lassign [comparecases::corner clock_$corner $corner] folder settings
         with_env $settings {
             set results [compare::probe $folder dfrbp clock [concat [compare::probes rise {-1000}] [compare::probes fall {-1000}]]]
+            compare::finish $folder dfrbp
         }
         set timing [lindex [liberty::groups [comparecases::pin [comparecases::kit_cell $corner sg13g2_dfrbp_1] Q] timing] 0]
         foreach result $results kind {cell_rise cell_fall} {
@@ -227,6 +229,7 @@ test "compare cross: the flip-flop's least D-to-Q agrees with a second deck at i
     lassign [comparecases::corner second typ_1p20V_25C] folder settings
     with_env $settings {
         set results [compare::probe $folder mxdfr coarse [compare::probes rise {-300 0 100}]]
+        compare::finish $folder mxdfr
         set best [compare::least $results]
         set setup [expr {-[dict get $best arrival]}]
         set second [comparecases::second $folder $setup [bench::vdd]]
@@ -277,6 +280,7 @@ test "compare cross: the latest captured D0 rise agrees with the typical Liberty
     lassign [comparecases::corner latest typ_1p20V_25C] folder settings
     with_env $settings {
         set results [compare::probe $folder mxdfr_d0 latest [compare::probes rise [list [expr {$latest - 10}] [expr {$latest + 10}]]]]
+        compare::finish $folder mxdfr_d0
     }
     puts [format "      D0 rise: Liberty setup %.1f ps; arrivals %d and %d ps give %s" $setup [expr {$latest - 10}] [expr {$latest + 10}] [lmap result $results {dict get $result captured}]]
     same {1 0} [lmap result $results {dict get $result captured}] "captured, missed"

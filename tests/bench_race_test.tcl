@@ -157,7 +157,11 @@ test "setup cross: the D0 rise setup at the first grid point matches the window 
     set window::load 1f
     with_env [list SPICE_USERINIT_DIR $folder SIGNOFF_VDD $vdd SIGNOFF_HEADER [file join $folder header.spice] \
             SIGNOFF_NETLIST $netlist] {
-        set failed [catch {bench::latest [list window::probe $folder $combination] 0 1000 100} latest]
+        set failed [catch {
+            window::prepare $folder [list [window::key $combination]]
+            bench::latest [list window::probe $folder $combination] 0 1000 100
+        } latest]
+        window::finish
     }
     set window::load $saved
     if {$failed} {

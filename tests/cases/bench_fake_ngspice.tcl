@@ -6,6 +6,15 @@ if {[info exists env(BENCH_FAKE_STATUS)] && $env(BENCH_FAKE_STATUS) != 0} {
     exit $env(BENCH_FAKE_STATUS)
 }
 
+# Answer a late capture session: captured up to BENCH_FAKE_LATEST ps
+if {[lindex $argv 0] eq "-p"} {
+    source [file join [file dirname [file normalize [info script]]] bench_fake_session.tcl]
+    proc latest {args} {
+        return $::env(BENCH_FAKE_LATEST)
+    }
+    fake_session [lindex $argv end] latest
+}
+
 # Answer a late capture deck: captured up to BENCH_FAKE_LATEST ps, with a
 # CLK-to-Q of BENCH_FAKE_TCQ seconds where the deck measures one
 set fh [open [lindex $argv end]]

@@ -2,6 +2,22 @@
 
 # Take the latest capture (ps) from the first matching pattern of
 # "data S previous slew" in BENCH_FAKE_TABLE, else BENCH_FAKE_LATEST
+proc latest {data select previous slew} {
+    foreach {pattern value} $::env(BENCH_FAKE_TABLE) {
+        if {[string match $pattern "$data $select $previous $slew"]} {
+            return $value
+        }
+    }
+    return $::env(BENCH_FAKE_LATEST)
+}
+
+# Answer a session
+if {[lindex $argv 0] eq "-p"} {
+    source [file join [file dirname [file normalize [info script]]] bench_fake_session.tcl]
+    fake_session [lindex $argv end] latest
+}
+
+# Answer a batch deck
 set fh [open [lindex $argv end]]
 set title [gets $fh]
 close $fh
@@ -9,13 +25,7 @@ if {![regexp {data (\d) S (\d) previous Q (\d) CLK slew (\S+) ns, arrival (-?\d+
     puts "error: no late capture deck"
     exit 1
 }
-set latest $env(BENCH_FAKE_LATEST)
-foreach {pattern value} $env(BENCH_FAKE_TABLE) {
-    if {[string match $pattern "$data $select $previous $slew"]} {
-        set latest $value
-        break
-    }
-}
+set latest [latest $data $select $previous $slew]
 
 # Print the measures of a settled Q
 set vdd $env(SIGNOFF_VDD)
