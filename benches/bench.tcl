@@ -382,6 +382,11 @@ proc bench::close_session {session {read ""}} {
     }
 }
 
+proc bench::is_open {session} {
+    variable sessions
+    return [dict exists $sessions $session]
+}
+
 # Close every open session, reporting the first failure
 proc bench::close_sessions {} {
     variable sessions

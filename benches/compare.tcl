@@ -385,7 +385,9 @@ proc compare::finish {folder name} {
     set open [dict get $sessions $design]
     dict unset sessions $design
     dict for {direction session} $open {
-        bench::close_session $session
+        if {[bench::is_open $session]} {
+            bench::close_session $session
+        }
     }
 }
 

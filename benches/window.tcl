@@ -320,7 +320,9 @@ proc window::finish {} {
     foreach slot [dict keys $sessions] {
         set session [dict get $sessions $slot]
         dict unset sessions $slot
-        bench::close_session $session
+        if {[bench::is_open $session]} {
+            bench::close_session $session
+        }
     }
 }
 
