@@ -17,11 +17,13 @@ namespace eval wel_select {
     variable sheet 0.103
     variable area_cap 1.20e-5
     variable edge_cap 4.48e-5
-    # Times (ns): GATE_N closes and opens twice, D moves while it is closed
-    variable close {1.0 5.0}
-    variable data {1.5 5.5}
-    variable open {3.0 7.0}
-    variable stop 9.0
+    # Times (ns): GATE_N closes and opens twice, D moves while it is closed.
+    # D moves 1.5 ns before each opening, because with 0.3 ns the latch was
+    # still settling and the fall at ss came 0.8 ps later.
+    variable close {0.1 2.4}
+    variable data {0.2 2.5}
+    variable open {1.7 4.0}
+    variable stop 4.9
     variable sharp 0.0186
     variable max_step 5p
 }
@@ -38,6 +40,20 @@ proc wel_select::segment {} {
     return [list $resistance $capacitance]
 }
 
+# Check that GATE_N closes, D moves and GATE_N opens in turn, twice
+proc wel_select::sequence {} {
+    variable close
+    variable data
+    variable open
+    variable stop
+    set times [concat {*}[lmap closing $close moving $data opening $open {list $closing $moving $opening}] $stop]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] <= [lindex $times $index-1]} {
+            error "the latch times $times (ns) do not follow one another"
+        }
+    }
+}
+
 proc wel_select::deck {vdd header latch_netlist flop_netlist} {
     variable latch
     variable flop
@@ -49,6 +65,7 @@ proc wel_select::deck {vdd header latch_netlist flop_netlist} {
     variable sharp
     variable max_step
     lassign [segment] resistance capacitance
+    sequence
     set lines [list "* wel_select, $bits S pins" ".include \"$header\"" ".include \"$latch_netlist\"" \
         ".include \"$flop_netlist\"" "vvdd vdd 0 $vdd" "xlatch d gate_n s0 vdd 0 $latch"]
 
@@ -78,7 +95,7 @@ proc wel_select::deck {vdd header latch_netlist flop_netlist} {
         "meas tran rise trig v(gate_n) val=$half fall=1 td=[bench::time_ns [lindex $close 0]] targ v($last) val=[expr {0.9 * $vdd}] rise=1 td=[bench::time_ns [lindex $close 0]]" \
         "meas tran fall trig v(gate_n) val=$half fall=1 td=[bench::time_ns [lindex $close 1]] targ v($last) val=[expr {0.1 * $vdd}] fall=1 td=[bench::time_ns [lindex $close 1]]" \
         "meas tran end_high find v($last) at=[bench::time_ns [expr {[lindex $close 1] - 0.05}]]" \
-        "meas tran end_low find v($last) at=[bench::time_ns $stop]" \
+        "meas tran end_low find v($last) at=[bench::time_ns [expr {$stop - 0.05}]]" \
         .endc .end
     return "[join $lines \n]\n"
 }

@@ -19,11 +19,52 @@ test "wel_select: the deck taps 16 S pins along the wire and times the far one" 
     same 16 [regexp -all -line {^xbit[0-9]+ 0 0 s[0-9]+ 0 vdd q[0-9]+ vdd 0 regcells_mxdfr_1$} $deck] "flip-flops with S on the wire"
     same 16 [regexp -all -line {^rw[0-9]+ s[0-9]+ s[0-9]+ 9\.641$} $deck] "wire resistors"
     same 1 [regexp -all -line {^xlatch d gate_n s0 vdd 0 regcells_wel_2$} $deck] "latch"
-    if {![regexp -line {^meas tran rise trig v\(gate_n\) val=0\.6 fall=1 td=1n targ v\(s16\) val=1\.08 rise=1 td=1n$} $deck]} {
+    if {![regexp -line {^meas tran rise trig v\(gate_n\) val=0\.6 fall=1 td=0\.1n targ v\(s16\) val=1\.08 rise=1 td=0\.1n$} $deck]} {
         error "no rise measure from GATE_N falling to s16 at 90%"
     }
-    if {![regexp -line {^meas tran fall trig v\(gate_n\) val=0\.6 fall=1 td=5n targ v\(s16\) val=0\.12 fall=1 td=5n$} $deck]} {
+    if {![regexp -line {^meas tran fall trig v\(gate_n\) val=0\.6 fall=1 td=2\.4n targ v\(s16\) val=0\.12 fall=1 td=2\.4n$} $deck]} {
         error "no fall measure from GATE_N falling to s16 at 10%"
+    }
+}
+
+test "wel_select: D moves behind the closed latch 1.5 ns before each opening" {
+    set deck [wel_select::deck 1.2 header.spice latch.spice flop.spice]
+    set gate [limitcases::points $deck vgate]
+    set data [limitcases::points $deck vd]
+    set opens [list [limitcases::crossing [lrange $gate 4 end] 0.6] [limitcases::crossing [lrange $gate 12 end] 0.6]]
+    set closes [list [limitcases::crossing $gate 0.6] [limitcases::crossing [lrange $gate 8 end] 0.6]]
+    set moves [list [limitcases::crossing $data 0.6] [limitcases::crossing [lrange $data 4 end] 0.6]]
+    foreach closing $closes moving $moves opening $opens {
+        if {$moving <= $closing || $moving >= $opening} {
+            error "D moves at $moving ns, not between the close at $closing ns and the opening at $opening ns"
+        }
+        near 1.5 [expr {$opening - $moving}] 1e-9 "wait from D to the opening"
+    }
+    if {![regexp -line {^meas tran end_low find v\(s16\) at=4\.85n$} $deck]} {
+        error "the zero is not checked before the end"
+    }
+}
+
+test "wel_select: latch times out of turn are refused, and times in turn pass" {
+    set saved [list $wel_select::close $wel_select::data $wel_select::open $wel_select::stop]
+    set failures {}
+    foreach {close data open stop} {
+        {0.1 2.4} {0.1 2.5} {1.7 4.0} 4.9
+        {0.1 2.4} {0.2 2.5} {1.7 1.7} 4.9
+        {0.1 2.4} {0.2 2.5} {1.7 4.0} 4.0
+    } {
+        lassign [list $close $data $open $stop] wel_select::close wel_select::data wel_select::open wel_select::stop
+        if {![catch {wel_select::sequence} message]} {
+            lappend failures "$close $data $open $stop passed"
+        } elseif {![string match "*do not follow one another*" $message]} {
+            lappend failures $message
+        }
+    }
+    lassign {{0.1 2.4} {0.11 2.5} {1.7 4.0} 4.9} wel_select::close wel_select::data wel_select::open wel_select::stop
+    set passed [expr {![catch {wel_select::sequence} message]}]
+    lassign $saved wel_select::close wel_select::data wel_select::open wel_select::stop
+    if {[llength $failures] || !$passed} {
+        error "[join $failures {; }] [expr {$passed ? {} : $message}]"
     }
 }
 
