@@ -251,12 +251,12 @@ proc bench::simulate {folder name deck {may_fail {}}} {
         }
         error "ngspice failed on $name.sp in $folder: [lindex [split $times \n] end]"
     }
-    scan $output "$name.sp in $folder" $may_fail
+    check_output $output "$name.sp in $folder" $may_fail
     return $output
 }
 
 # Stop on any line that voids a run
-proc bench::scan {output where may_fail} {
+proc bench::check_output {output where may_fail} {
     variable trouble
     foreach line [split $output \n] {
         if {[failed_measure $line $may_fail]} {
@@ -334,7 +334,7 @@ proc bench::command {session commands {may_fail {}}} {
         puts $log $line
         if {[string trim $line] eq $marker} {
             set output [join $lines \n]
-            if {[catch {scan $output $where $may_fail} message]} {
+            if {[catch {check_output $output $where $may_fail} message]} {
                 catch {close_session $session}
                 error $message
             }
@@ -346,14 +346,14 @@ proc bench::command {session commands {may_fail {}}} {
 }
 
 # Report a session whose ngspice ended before it answered
-proc bench::stopped {session where {read ""}} {
-    catch {close_session $session $read} message
+proc bench::stopped {session where {received ""}} {
+    catch {close_session $session $received} message
     error "ngspice stopped early on $where: $message"
 }
 
 # Quit a session, count its CPU time and check its exit status. Output that
 # was read already is passed on, because it may hold the end of the run.
-proc bench::close_session {session {read ""}} {
+proc bench::close_session {session {received ""}} {
     variable sessions
     variable cpu
     if {![dict exists $sessions $session]} {
@@ -368,7 +368,7 @@ proc bench::close_session {session {read ""}} {
     set rest ""
     catch {set rest [read $session]}
     puts -nonewline $log $rest
-    set rest "$read\n$rest"
+    set rest "$received\n$rest"
     close $log
     catch {close $session}
     if {![catch {child_cpu $rest} seconds]} {
@@ -382,6 +382,7 @@ proc bench::close_session {session {read ""}} {
     }
 }
 
+# Tell whether a session is still open
 proc bench::is_open {session} {
     variable sessions
     return [dict exists $sessions $session]

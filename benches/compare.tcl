@@ -47,6 +47,12 @@ namespace eval compare {
     variable store 4.4
     variable states [dict create]
     variable sessions [dict create]
+
+    # The kit pair's figures depend on nothing that the project draws, so
+    # they are recorded for each corner with a fingerprint of everything that
+    # they depend on, and simulated again only when that changes
+    variable kit {dfrbp dfrbpq}
+    variable record [file join [file dirname [file normalize [info script]]] compare_kit.txt]
 }
 
 # Designs and the data path of each
@@ -947,11 +953,151 @@ proc compare::report {figures} {
     }
 }
 
+# List the figures of a design, in the order that the bench finds them
+proc compare::figure_names {name} {
+    variable directions
+    variable measured
+    set names {}
+    set energy [dict get [design $name] energy]
+    if {$energy} {
+        lappend names area_um2
+    }
+    foreach direction $directions {
+        lappend names clk_q_${direction}_ps clk_q_${direction}_1f_ps d_q_${direction}_ps \
+            d_q_${direction}_setup_ps latest_${direction}_ps
+    }
+    if {$energy} {
+        foreach tag {held0 held1 toggle} {
+            lappend names ${tag}_vdd_fj ${tag}_clk_fj ${tag}_fj
+        }
+        lappend names held_q_pct
+        if {$name eq "mxdfr"} {
+            lappend names held_qb_pct
+        }
+        lappend names leak_q0_pw leak_q1_pw
+    }
+    return $names
+}
+
+# Fingerprint the inputs of the kit pair's figures: this bench's code, the
+# corner's header, the kit netlists and LEF, the kit's model and OSDI files,
+# the ngspice start-up file and the ngspice version. Comments of the header
+# and the start-up file's source path, which names the project's folder, are
+# left out, so that a clone elsewhere finds the same fingerprint.
+proc compare::fingerprint {} {
+    variable kit
+    set files [list [file join $bench::root benches compare.tcl] [file join $bench::root benches bench.tcl]]
+    foreach name $kit {
+        lappend files {*}[netlists $name]
+    }
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    lappend files [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    foreach folder {models osdi} {
+        lappend files {*}[lsort [glob -nocomplain -types f -directory [file join $pdk ihp-sg13g2 libs.tech ngspice $folder] *]]
+    }
+    set sums [lmap line [split [exec md5sum {*}$files] \n] {lindex $line 0}]
+
+    # Hash the header and the start-up file without the lines named above
+    set texts [list [bench::readfile [bench::setting HEADER]] ""]
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        lset texts 1 [bench::readfile [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]
+    }
+    foreach text $texts {
+        set kept [lmap line [split $text \n] {
+            if {[string match {\**} [string trimleft $line]] || [string match "setcs sourcepath*" [string trimleft $line]]} continue
+            set line
+        }]
+        lappend sums [lindex [exec md5sum << [join $kept \n]] 0]
+    }
+    if {[bench::simulator] eq "ngspice"} {
+        lappend sums [exec ngspice -v]
+    } else {
+        lappend sums [bench::simulator]
+    }
+    return [lindex [exec md5sum << [join $sums \n]] 0]
+}
+
+# Read the recorded figures as a dict of corner, fingerprint, design and figure
+proc compare::read_record {path} {
+    variable kit
+    set record [dict create]
+    if {![file exists $path]} {
+        return $record
+    }
+    set where ""
+    set number 0
+    foreach line [split [bench::readfile $path] \n] {
+        incr number
+        set words [bench::words $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        if {[lindex $words 0] eq "corner" && [llength $words] == 4 && [lindex $words 2] eq "fingerprint"} {
+            set where [list [lindex $words 1] [lindex $words 3]]
+            if {[dict exists $record {*}$where]} {
+                error "$path line $number: corner [lindex $where 0] is recorded twice with one fingerprint"
+            }
+            dict set record {*}$where [dict create]
+            continue
+        }
+        lassign $words name figure value
+        if {[llength $words] != 3 || $name ni $kit || ![bench::number $value]} {
+            error "$path line $number: \"$line\" is no figure of the kit pair"
+        }
+        if {$where eq ""} {
+            error "$path line $number: a figure before the first corner"
+        }
+        dict set record {*}$where $name $figure $value
+    }
+
+    # Check that every design holds exactly its figures
+    dict for {corner prints} $record {
+        dict for {print designs} $prints {
+            foreach name $kit {
+                set names [expr {[dict exists $designs $name] ? [dict keys [dict get $designs $name]] : {}}]
+                if {$names ne [figure_names $name]} {
+                    error "$path: the figures of $name at $corner are \"$names\", not \"[figure_names $name]\""
+                }
+            }
+        }
+    }
+    return $record
+}
+
+# Write the kit pair's figures of this corner as a record
+proc compare::record_text {corner print figures} {
+    variable kit
+    set lines [list "corner $corner fingerprint $print"]
+    foreach name $kit {
+        dict for {figure value} [dict get $figures $name] {
+            lappend lines [format "%s %s %.17g" $name $figure $value]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
 proc compare::main {} {
+    variable kit
+    variable record
     set folder [bench::setting DIR]
-    bench::say "compare: corner [bench::setting CORNER], VDD [bench::vdd] V"
+    set corner [bench::setting CORNER]
+    bench::say "compare: corner $corner, VDD [bench::vdd] V"
+
+    # Take the kit pair's recorded figures when their inputs are unchanged
+    set print [fingerprint]
+    set recorded [read_record $record]
     set figures [dict create]
+    if {[dict exists $recorded $corner $print]} {
+        set figures [dict get $recorded $corner $print]
+        bench::say "compare: kit pair from [file tail $record], recorded with the same inputs (fingerprint $print)"
+    } else {
+        bench::say "compare: no kit pair in [file tail $record] for fingerprint $print, so it is simulated"
+    }
+
     foreach name {dfrbp dfrbpq mxdfr mxdfr_d0} {
+        if {[dict exists $figures $name]} {
+            continue
+        }
         set design [design $name]
         set found [dict create]
         if {[dict get $design energy]} {
@@ -964,6 +1110,13 @@ proc compare::main {} {
             set found [dict merge $found [energy $folder $name]]
         }
         dict set figures $name $found
+    }
+
+    # Keep simulated kit figures for the record
+    if {![dict exists $recorded $corner $print]} {
+        set path [file join $folder compare_kit.txt]
+        bench::writefile $path [record_text $corner $print $figures]
+        bench::say "compare: kit pair figures for [file tail $record] written to $path"
     }
     report $figures
 }

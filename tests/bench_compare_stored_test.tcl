@@ -240,3 +240,201 @@ test "compare stored: a probe that starts away from the old level, or fails, is 
         compare::finish $::env(SIGNOFF_DIR) mxdfr
     }
 }
+
+# Recorded kit pair
+
+proc storedcases::case {name} {
+    return [file normalize [file join tests cases bench_compare_kit_$name.txt]]
+}
+
+test "compare record: recorded figures are read back exactly, in the bench's order" {
+    set record [compare::read_record [storedcases::case good]]
+    set designs [dict get $record typ_1p20V_25C 0123456789abcdef0123456789abcdef]
+    same {dfrbp dfrbpq} [dict keys $designs] "designs"
+    foreach name {dfrbp dfrbpq} {
+        same [compare::figure_names $name] [dict keys [dict get $designs $name]] "figures of $name"
+    }
+    same 1.4934567890000001 [dict get $designs dfrbp area_um2] "first figure"
+    set text [compare::record_text typ_1p20V_25C 0123456789abcdef0123456789abcdef $designs]
+    same [string trimleft [string map [list "# Kit pair figures for the compare tests" ""] [readfile [storedcases::case good]]]] \
+        $text "record written again"
+    same {} [compare::read_record [storedcases::case none]] "record of a missing file"
+}
+
+test "compare record: a garbled, misplaced, doubled, short or foreign record is refused" {
+    fails {line 19: "dfrbp held1_fj 12\.3\.4" is no figure of the kit pair} {
+        compare::read_record [storedcases::case garbled]
+    }
+    fails {line 2: a figure before the first corner} {
+        compare::read_record [storedcases::case orphan]
+    }
+    fails {line 49: corner typ_1p20V_25C is recorded twice with one fingerprint} {
+        compare::read_record [storedcases::case twice]
+    }
+    fails {the figures of dfrbpq at typ_1p20V_25C are ".*leak_q0_pw", not ".*leak_q0_pw leak_q1_pw"} {
+        compare::read_record [storedcases::case missing]
+    }
+    fails {"mxdfr area_um2 .*" is no figure of the kit pair} {
+        compare::read_record [storedcases::case unknown]
+    }
+}
+
+# Copy what the fingerprint reads into a folder of its own
+proc storedcases::inputs {name} {
+    variable scratch
+    set root [file join $scratch $name]
+    file delete -force $root
+    file mkdir [file join $root benches] [file join $root build extracted]
+    foreach file {compare.tcl bench.tcl} {
+        file copy [file join benches $file] [file join $root benches $file]
+    }
+    foreach cell {sg13g2_mux2_1 sg13g2_dfrbp_1 sg13g2_dfrbpq_1} {
+        file copy [file join build extracted $cell.spice] [file join $root build extracted $cell.spice]
+    }
+    bench::writefile [file join $root header.spice] "* typ_1p20V_25C\n.temp 25\n"
+    bench::writefile [file join $root .spiceinit] "set num_threads=1\n"
+    return $root
+}
+
+proc storedcases::print {root} {
+    set saved $bench::root
+    set bench::root $root
+    set failed [catch {
+        with_env [list SIGNOFF_HEADER [file join $root header.spice] SPICE_USERINIT_DIR $root REGCELLS_NGSPICE ""] {
+            compare::fingerprint
+        }
+    } result]
+    set bench::root $saved
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test "compare record: the fingerprint follows the header, the kit netlists and the bench code" {
+    set inputs [storedcases::inputs print]
+    set first [storedcases::print $inputs]
+    same $first [storedcases::print $inputs] "fingerprint of the same inputs"
+
+    # Leave out comments and the project's folder
+    foreach {file line} {header.spice "* typ_1p20V_25C at another place" .spiceinit "setcs sourcepath = ( $sourcepath '/elsewhere' )"} {
+        set fh [open [file join $inputs $file] a]
+        puts $fh $line
+        close $fh
+    }
+    same $first [storedcases::print $inputs] "fingerprint with a comment and another source path"
+
+    # Follow every input
+    set seen [list $first]
+    foreach file {header.spice build/extracted/sg13g2_dfrbp_1.spice build/extracted/sg13g2_mux2_1.spice
+            benches/compare.tcl benches/bench.tcl .spiceinit} {
+        set fh [open [file join $inputs $file] a]
+        puts $fh ".option changed=1"
+        close $fh
+        set print [storedcases::print $inputs]
+        if {$print in $seen} {
+            error "the fingerprint did not change with $file"
+        }
+        lappend seen $print
+    }
+}
+
+# Run compare::main with stand-ins for the fingerprint and the simulations,
+# and return the designs that were simulated and the output
+proc storedcases::main {record print} {
+    variable scratch
+    variable simulated {}
+    set folder [file join $scratch main]
+    file delete -force $folder
+    file mkdir $folder
+    foreach proc {fingerprint timing energy} {
+        rename ::compare::$proc ::compare::saved_$proc
+    }
+    proc ::compare::fingerprint {} [list return $print]
+    proc ::compare::timing {folder name} {
+        lappend storedcases::simulated $name
+        set figures [dict create]
+        foreach figure [compare::figure_names $name] {
+            if {[string match *_ps $figure]} {
+                dict set figures $figure 100.0
+            }
+        }
+        return $figures
+    }
+    proc ::compare::energy {folder name} {
+        set figures [dict create]
+        foreach figure [compare::figure_names $name] {
+            if {$figure ne "area_um2" && ![string match *_ps $figure]} {
+                dict set figures $figure 10.0
+            }
+        }
+        return $figures
+    }
+    set saved $compare::record
+    set compare::record $record
+    set failed [catch {
+        with_env [list SIGNOFF_DIR $folder SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_VDD 1.2] {
+            set output [capture {compare::main}]
+        }
+    } message]
+    set compare::record $saved
+    foreach proc {fingerprint timing energy} {
+        rename ::compare::$proc {}
+        rename ::compare::saved_$proc ::compare::$proc
+    }
+    if {$failed} {
+        error $message
+    }
+    return [list $simulated $output $folder]
+}
+
+# Collect what a script prints on stdout
+proc storedcases::capture {script} {
+    variable printed {}
+    rename ::puts ::storedcases::real_puts
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append storedcases::printed [lindex $args 0] \n
+        } else {
+            ::storedcases::real_puts {*}$args
+        }
+    }
+    set failed [catch {uplevel 1 $script} message]
+    rename ::puts {}
+    rename ::storedcases::real_puts ::puts
+    if {$failed} {
+        error $message
+    }
+    return $printed
+}
+
+test "compare record: the kit pair is taken from a record with the same fingerprint" {
+    lassign [storedcases::main [storedcases::case good] 0123456789abcdef0123456789abcdef] simulated output folder
+    same {mxdfr mxdfr_d0} $simulated "simulated designs"
+    foreach pattern {{^compare: kit pair from bench_compare_kit_good\.txt, recorded with the same inputs}
+            {^dfrbp_area_um2 = 1\.493$} {^dfrbpq_leak_q1_pw = } {^mxdfr_clk_q_rise_ps_ratio = }} {
+        if {![regexp -line $pattern $output]} {
+            error "no line matches $pattern: [string range $output 0 600]"
+        }
+    }
+    same 0 [file exists [file join $folder compare_kit.txt]] "record written"
+}
+
+test "compare record: another fingerprint or no record simulates the kit pair and writes its record" {
+    lassign [storedcases::main [storedcases::case good] fedcba9876543210fedcba9876543210] simulated output folder
+    same {dfrbp dfrbpq mxdfr mxdfr_d0} $simulated "simulated designs"
+    if {![regexp -line {^compare: no kit pair in bench_compare_kit_good\.txt for fingerprint fedcba98} $output]} {
+        error "no note of the simulation: [string range $output 0 400]"
+    }
+    set record [compare::read_record [file join $folder compare_kit.txt]]
+    same {typ_1p20V_25C} [dict keys $record] "corner of the written record"
+    same 100 [dict get $record typ_1p20V_25C fedcba9876543210fedcba9876543210 dfrbpq d_q_fall_ps] "a timing figure"
+    lassign [storedcases::main [storedcases::case none] 0123456789abcdef0123456789abcdef] simulated
+    same {dfrbp dfrbpq mxdfr mxdfr_d0} $simulated "simulated designs without a record"
+}
+
+test "compare record: a garbled record stops the bench" {
+    fails {is no figure of the kit pair} {
+        storedcases::main [storedcases::case garbled] 0123456789abcdef0123456789abcdef
+    }
+}
