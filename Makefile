@@ -132,7 +132,7 @@ COMPARE := $(CORNERS:%=$(BUILD)/compare/%.txt)
 
 compare: doc/compare.rst
 
-$(BUILD)/compare/.done: $(BUILD)/extracted/.done $(BUILD)/extracted/kit.done benches/compare.tcl benches/bench.tcl \
+$(BUILD)/compare/.done: $(BUILD)/extracted/.done $(BUILD)/extracted/kit.done benches/compare.tcl benches/bench.tcl benches/compare_kit.txt \
         lef/regcells.lef $(CONFIG)
 	@mkdir -p $(@D)
 	set -o pipefail; signoff sim $(CONFIG) compare | tee $(BUILD)/compare/summary.txt

@@ -5,19 +5,20 @@ source [file join [file dirname [file normalize [info script]]] window.tcl]
 # signoff runs this bench once for each mismatch sample, and every ngspice run
 # of a sample draws the same mismatch from the header's seed. To fit the run
 # time, a sample searches only the combinations that were worst in the nominal
-# window search, which are data 1 after a previous Q of 0 at the fastest and
+# window search, which are data 0 after a previous Q of 0 at the fastest and
 # the slowest CLK slew. Both values of S are kept because each selects its own
-# transistors, whose mismatch differs. In the nominal search the other
-# combinations came 36 ps or more later at each of the five corners, so they
-# are left out. The window bench prints its worst combination at each slew,
-# which shows when this no longer holds.
+# transistors, whose mismatch differs. In the nominal search of the second
+# drawn cell, data 0 with S 0 after a previous Q of 0 at the fastest slew was
+# the worst of every combination and slew at each of the five corners, 29 ps
+# or more ahead of the next slew. The window bench prints its worst
+# combination at each slew, which shows when this no longer holds.
 namespace eval window_mc {
-    variable data 1
+    variable data 0
     variable previous 0
-    # Seed of the search (ps): the latest capture of data 1 with S 0 after a
+    # Seed of the search (ps): the latest capture of data 0 with S 0 after a
     # previous Q of 0 at the fastest CLK slew, at typ_1p20V_25C without
     # mismatch on the extracted netlist
-    variable nominal 218
+    variable nominal 94
 }
 
 proc window_mc::combinations {slews} {

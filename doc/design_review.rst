@@ -114,8 +114,10 @@ Findings of the first review
      - Zero errors over 30 mismatch samples does not bound the failure rate.
      - low
      - A continuous margin for each sample, bounded at mean less three sigma.
-     - spec row ``late_capture_mismatch``. The sign-off run measured a mean less
-       three sigma of 78.8 ps over 30 samples at tt.
+     - spec row ``late_capture_mismatch``. ``signoff sim signoff/regcells.toml
+       window_mc`` on the second drawn cell, with the bench's combinations set to
+       the nominal worst (data 0 after a previous Q of 0), measured a mean less
+       three sigma of 84.7 ps over 30 samples at tt, from samples of 87 to 101 ps.
 
 Findings of the third review
 ----------------------------

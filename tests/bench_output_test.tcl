@@ -218,14 +218,14 @@ test "bench output: window finds a worst combination that is searched late" {
 
 test "bench output: window_mc finds the worst of its combinations from the nominal seed" {
     set table {
-        {1 1 0 0.6408} 88
-        {1 0 0 0.6408} 88
-        {1 ? 0 0.0186} 104
+        {0 1 0 0.6408} 88
+        {0 0 0 0.6408} 88
+        {0 ? 0 0.0186} 104
     }
     lassign [outcases::bench benches/window_mc.tcl [outcases::setting window_mc_table \
         REGCELLS_NGSPICE $outcases::table BENCH_FAKE_LATEST 200 BENCH_FAKE_TABLE $table]] code output
     same 0 $code "exit code"
-    if {![regexp -line {^window_mc: worst: data 1 S 0 previous Q 0 CLK slew 0.6408 ns$} $output]
+    if {![regexp -line {^window_mc: worst: data 0 S 0 previous Q 0 CLK slew 0.6408 ns$} $output]
             || ![regexp -line {^late_capture_ps = 88$} $output]} {
         error "figure missing: [string range $output end-300 end]"
     }

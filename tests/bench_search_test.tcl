@@ -301,4 +301,7 @@ test "bench search: window_mc keeps both selects at the fastest and the slowest 
         list [dict get $combination slew] [dict get $combination select]
     }]] "slews and selects"
     same 2 [llength [window_mc::combinations {0.0186}]] "combinations at a single slew"
+    same {{0 0}} [lsort -unique [lmap combination $combinations {
+        list [dict get $combination data] [dict get $combination previous]
+    }]] "data and previous Q, those of the nominal worst"
 }
