@@ -62,9 +62,13 @@ test "library: an input with no measured capacitance is refused" {
     fails {no measured fall_capacitance} {library::logic $description {{capacitance A rise 0.003}}}
 }
 
-test "window: shortest step for short ramps, ten picoseconds for long ones" {
-    near 3.1e-12 [dict get [arcs::combinational::window 0.0186] step] 1e-9 "step at 18.6 ps"
-    near 1e-11 [dict get [arcs::combinational::window 2.5074] step] 1e-9 "step at 2.5 ns"
+test "window: a tenth of a short ramp below the heavy loads, ten picoseconds for long ramps and heavy loads" {
+    near 3.1e-12 [dict get [arcs::combinational::window 0.0186 0.001] step] 1e-9 "step at 18.6 ps and 1 fF"
+    near 3.1e-12 [dict get [arcs::combinational::window 0.0186 0.0648] step] 1e-9 "step at 18.6 ps and 64.8 fF"
+    near 3.1e-12 [dict get [arcs::combinational::window 0.0186 0.1079] step] 1e-9 "step at 18.6 ps just below 108 fF"
+    near 1e-11 [dict get [arcs::combinational::window 0.0186 0.108] step] 1e-9 "step at 18.6 ps and 108 fF"
+    near 1e-11 [dict get [arcs::combinational::window 0.0186] step] 1e-9 "step at 18.6 ps and the heaviest load"
+    near 1e-11 [dict get [arcs::combinational::window 2.5074 0.001] step] 1e-9 "step at 2.5 ns and 1 fF"
     near [expr {50e-12 + 2.5074e-9 / 0.6 + 3e-9 + 12e-9}] [dict get [arcs::combinational::window 2.5074] stop] 1e-9 "stop at 2.5 ns"
     near [expr {50e-12 + 2.5074e-9 / 0.6 + 3e-9 + 0.04e-9}] [dict get [arcs::combinational::window 2.5074 0.001] stop] 1e-9 \
         "stop at 2.5 ns and 1 fF"

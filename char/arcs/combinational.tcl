@@ -7,6 +7,12 @@ namespace eval arcs::combinational {
     variable settle 3e-9
     variable settle_per_farad 4e4
     variable longest_step 10e-12
+    # From this load (pF) up, a transient steps by the longest step at every
+    # slew, because the output then moves far slower than a fast input ramp
+    # and a tenth of that ramp only lengthened the settling tail. Against a
+    # tenth of the ramp there, no entry at tt, ss or ff moved by more than 1%
+    # or 0.5 ps.
+    variable heavy 0.108
 }
 
 # Side states in which the related pin moves the output, with both its edges.
@@ -61,12 +67,16 @@ proc arcs::combinational::window {slew {load ""}} {
     variable settle
     variable settle_per_farad
     variable longest_step
+    variable heavy
     if {$load eq ""} {
         set load [lindex $library::loads end]
     }
     set ramp [expr {$slew * 1e-9 / 0.6}]
     set stop [expr {$lead + $ramp + $settle + $settle_per_farad * $load * 1e-12}]
     set step [expr {min($longest_step, max($ramp / 10, 1e-12))}]
+    if {$load >= $heavy * (1 - 1e-9)} {
+        set step $longest_step
+    }
     return [dict create ramp $ramp stop $stop step $step]
 }
 
@@ -136,9 +146,7 @@ proc arcs::combinational::jobs {context arc} {
         set stops [dict create]
         set index 0
         foreach slew [library::pin_axis $description $from] {
-            set window [window $slew]
-            set step [dict get $window step]
-            set ramp [deck::ramp $from $lead [dict get $window ramp] {*}$levels]
+            set ramp [deck::ramp $from $lead [dict get [window $slew] ramp] {*}$levels]
             if {$index == 0} {
                 set source $ramp
             } else {
@@ -148,6 +156,7 @@ proc arcs::combinational::jobs {context arc} {
             set column 0
             foreach load $library::loads point $farads {
                 set frame [window $slew $load]
+                set step [dict get $frame step]
                 dict lappend stops $index [dict get $frame stop]
                 lappend points s$index.l$column
                 lappend control "alter cload_$output_node $point" \
