@@ -97,7 +97,7 @@ Every input needs a `hidden` arc or another arc that measures its capacitance.
 
 ## Measurements
 
-Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. For a combinational arc, one deck covers one side state and input edge. Its control block steps through the slews, altering the input's ramp, and for each slew through the seven loads, each in a transient of its own that stops once that load has settled. The deck thus starts ngspice and loads the models once for 49 transients. A combinational transient steps by at most 10 ps, and by at most a tenth of the input ramp where that is shorter, except from 108 fF up, where the output moves far slower than a fast ramp and the step is 10 ps at every slew. Against a tenth of the ramp there, no entry at tt, ss or ff moved by more than 1% or 0.5 ps. The table entries are as follows.
+Every delay and slew table uses the kit's 7 by 7 index of input slew and load, with the slew axis cut at the input's `-max_transition`. The input is a straight ramp from an ideal source, and because the index gives the 20-80% time, the whole ramp lasts slew/0.6. For a combinational arc, one deck covers one side state and input edge. Its control block steps through the slews, altering the input's ramp, and for each slew through the seven loads, each in a transient of its own that stops once that load has settled. The deck thus starts ngspice and loads the models once for 49 transients. A combinational transient steps by at most 10 ps, and by at most a tenth of the input ramp where that is shorter, except from 108 fF up, where the output moves far slower than a fast ramp and the step is 10 ps at every slew. The combinational cells of commit 9918330, characterised at tt, ss and ff, moved no entry by more than 1% or 0.5 ps against the libraries of 435f9ad, which stepped by a tenth of the ramp there. The table entries are as follows.
 
 | entry | measurement |
 |---|---|
@@ -153,7 +153,7 @@ A unit test compares one train with separate single-edge decks run with the form
 
 Leakage is measured for every input state with each stored level that the clear allows (48 states for the multiplexed flip-flop). One transient for each stored level and clock level stores the level and then steps through every input state of that group, holding each for 3 ns, at whose end it records every net of the subckt. An operating point with those voltages as `.nodeset` then gives the leakage, so the latches keep their state while floating nodes reach their DC level. The current at the end of the transient alone can be 50 times too high, because nodes that the last edges pushed below ground recover only through leakage. The `when` conditions name the output, for example `D0&!D1&!S&!CLK&RESET_B&Q`.
 
-The longest transient step of the flip-flop's runs is 50 ps at every slew, because the step control resolves the edges. Every flip-flop deck runs with `method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17`, except the clock trains, which run with `chgtol=5e-17`, and combinational decks with a reltol of 1e-5. Against 1e-17 C, the clock trains with 5e-17 C moved no entry at tt, ss or ff by more than 1% or 0.5 ps. The probes and the other trains keep 1e-17 C.
+The longest transient step of the flip-flop's runs is 50 ps at every slew, because the step control resolves the edges. Every flip-flop deck runs with `method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17`, except the clock trains, which run with `chgtol=5e-17`, and combinational decks with a reltol of 1e-5. The clock trains of commit 8255d6b, at tt, ss and ff, moved no entry by more than 1% or 0.5 ps against the libraries of 435f9ad, which ran them with 1e-17 C. The probes and the other trains keep 1e-17 C.
 
 ## Log
 
