@@ -7,7 +7,12 @@
 #       {cell NODE}                  a Liberty node under the cell
 #       {capacitance PIN EDGE PF}    an input charge over swing, of which the greatest is kept
 #       {note TEXT}                  a line for the log
-# The context holds cell, corner, netlist and the job id prefix.
+#       {reference PIN EDGE SLEWS LOADS TABLE}
+#                                    a CLK-to-Q table (ns), which the kinds that
+#                                    time their probes against it read
+# The context holds cell, corner, netlist and the job id prefix. A kind with
+# a procedure "needs" runs after the others, and its context then also holds
+# references, a dict of the first output's edge to {slews loads table}.
 # A search, such as for a setup time, starts with one job whose "next"
 # command reads its values and returns the following jobs, or none when the
 # search has converged. collect then finds them all by their id prefix.

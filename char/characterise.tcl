@@ -93,6 +93,42 @@ proc log_lines {corner descriptions results notes} {
     return $lines
 }
 
+# Tell whether an arc kind runs after the others, because it reads what they
+# measured
+proc later {kind} {
+    return [expr {[info commands ::arcs::${kind}::needs] ne ""}]
+}
+
+# The CLK-to-Q tables of a cell's first output, from the arcs of the kinds
+# that the later ones need, as a dict of edge to {slews loads table}
+proc references {context results} {
+    set description [dict get $context cell]
+    set needed {}
+    foreach arc [dict get $description arcs] {
+        set kind [dict get $arc kind]
+        if {[later $kind]} {
+            lappend needed {*}[arcs::${kind}::needs]
+        }
+    }
+    set output [lindex [cell::outputs $description] 0]
+    set found [dict create]
+    foreach arc [dict get $description arcs] {
+        if {[dict get $arc kind] ni $needed} {
+            continue
+        }
+        foreach item [arcs::[dict get $arc kind]::collect $context $arc $results] {
+            lassign $item type pin edge slews loads table
+            if {$type eq "reference" && $pin eq $output} {
+                dict set found $edge [list $slews $loads $table]
+            }
+        }
+    }
+    if {![dict size $found]} {
+        error "[dict get $description name]: no arc gave a CLK-to-Q table of $output"
+    }
+    return $found
+}
+
 # Mark a job, and every job that follows from it in a search, as the cell's
 proc own {name job} {
     dict set job cell $name
@@ -149,6 +185,9 @@ proc main {argv} {
         dict set contexts $name $context
         foreach arc [dict get $description arcs] {
             arcs::require [dict get $arc kind]
+            if {[later [dict get $arc kind]]} {
+                continue
+            }
             foreach job [arcs::[dict get $arc kind]::jobs $context $arc] {
                 lappend jobs [own $name $job]
             }
@@ -165,6 +204,39 @@ proc main {argv} {
     if {[catch {pool::run $jobs $folder -report [list progress $cornername]} results]} {
         write_file $logpath "error $results\n"
         error $results
+    }
+
+    # Then the arcs that time their probes against the CLK-to-Q tables
+    set jobs {}
+    dict for {name context} $contexts {
+        set description [dict get $context cell]
+        set arcs [lmap arc [dict get $description arcs] {
+            if {![later [dict get $arc kind]]} continue
+            set arc
+        }]
+        if {![llength $arcs]} {
+            continue
+        }
+        if {[catch {references $context $results} references]} {
+            write_file $logpath "error $references\n"
+            error $references
+        }
+        dict set context references $references
+        dict set contexts $name $context
+        foreach arc $arcs {
+            foreach job [arcs::[dict get $arc kind]::jobs $context $arc] {
+                lappend jobs [own $name $job]
+            }
+        }
+    }
+    if {[llength $jobs]} {
+        puts "$cornername: [llength $jobs] more decks, timed against the CLK-to-Q tables"
+        flush stdout
+        if {[catch {pool::run $jobs $folder -report [list progress $cornername]} more]} {
+            write_file $logpath "error $more\n"
+            error $more
+        }
+        set results [dict merge $results $more]
     }
 
     # Assemble the library

@@ -29,7 +29,8 @@ proc pool::command {} {
 
 # Run jobs, each a dict of id, label, deck, points, measures and transients.
 # A job may also hold "next", a command prefix that is called with the job and
-# its values once it is done and returns further jobs (for searches).
+# its values once it is done and returns further jobs (for searches), and
+# "optional", measures that may fail and are then missing from the values.
 # The result maps each id to its values, CPU and wall seconds, start and end
 # times (ms), transient count and log path.
 # The first failure stops new runs, and those already running are waited for.
@@ -136,7 +137,11 @@ proc pool::Read {channel} {
         set fh [open $log]
         set text [read $fh]
         close $fh
-        set values [results::parse $text [dict get $job points] [dict get $job measures]]
+        set optional {}
+        if {[dict exists $job optional]} {
+            set optional [dict get $job optional]
+        }
+        set values [results::parse $text [dict get $job points] [dict get $job measures] $optional]
         set cpu [results::cpu $output]
         set result [dict create values $values cpu $cpu wall $wall log $log \
             started $started ended [clock milliseconds] transients [dict get $job transients] job $job]

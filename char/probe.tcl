@@ -13,6 +13,17 @@
 #                           output, new and old level
 #   seed                    the x (ps) at which a case's first search starts
 #
+# A case may also name its aim, the level at which a probe passes: captured
+# (the new level, the default) or kept (the old one). A search finds the
+# boundary between probes that end before it and those that pass, so with
+# the aim kept every other outcome lies on the early side. A case with a
+# timed output edge passes only where the output crosses VDD/2 at most
+# pushout (or the case's own push-out) times the CLK-to-Q of the library's
+# table after the 50% point of the last rising CLK ramp, at the probe's clock
+# slew and load; slower, or before that point, it ends late. A quiet case
+# passes only where the output stays within 10% of VDD of the old level from
+# the CLK 50% point on.
+#
 # Where the kind names a capture time, a state job runs the preparation of a
 # case once and records every net at that time. Each probe of the case then
 # starts from those voltages as initial conditions and simulates only what
@@ -26,8 +37,12 @@
 # row, and the grid points of a row then run along the clock axis in turn,
 # each seeded from the trend of the boundaries before it.
 namespace eval probe {
-    variable measures {vlow vhigh}
+    variable measures {vlow vhigh plow phigh}
     variable held_measures {qlow qhigh}
+    # The output's last crossing of VDD/2, missing where it never crosses
+    variable optional {tq}
+    # Greatest CLK-to-Q of a passing probe, over the table's
+    variable pushout 1.1
     # Most probes in one ngspice run
     variable batch 24
     variable serial 0
@@ -109,47 +124,125 @@ proc probe::output_load {made} {
     return [list "cload_[deck::node $output] [deck::node $output] 0 [deck::number [expr {[dict get $made load] * 1e-12}]]"]
 }
 
-# The job that prepares a case and records every node at the capture
-proc probe::state_job {context arc kind number} {
+# The job that prepares one or more cases and records every node at each
+# capture. Cases share a job where the preparation of each is the start of
+# the next one's (probe::groups), so the longest is simulated once.
+proc probe::state_job {context arc kind numbers} {
     set description [dict get $context cell]
     set corner [dict get $context corner]
-    set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
-    set capture [dict get $made capture]
     set nodes [nodes $context]
-    set measures [lmap node $nodes {string cat n [lsearch -exact $nodes $node]}]
+    set measures {}
+    set lines {}
+    set names {}
+    set member 0
+    foreach number $numbers {
+        set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+        set capture [dict get $made capture]
+        foreach node $nodes {
+            set measure s${member}n[lsearch -exact $nodes $node]
+            lappend measures $measure
+            lappend lines "meas tran $measure find v($node) at=[deck::number $capture]"
+        }
+        lappend names [dict get [case $context $arc $kind $number] name]
+        incr member
+    }
     set stop [expr {$capture + 1e-12}]
     set control [list "tran [deck::number [expr {$flop::step / 10}]] [deck::number $stop] 0 [deck::number $flop::step]" \
-        "echo point 0"]
-    foreach node $nodes measure $measures {
-        lappend control "meas tran $measure find v($node) at=[deck::number $capture]"
-    }
-    set case [case $context $arc $kind $number]
-    set spec [dict create title "state of [dict get $case name]" corner $corner \
+        "echo point 0" {*}$lines]
+    set spec [dict create title "state of [join $names {, }]" corner $corner \
         netlist [dict get $context netlist] cell $description options $flop::options \
         sources [flop::sources $description [dict get $corner vdd] [dict get $made levels] [dict get $made prepare]] \
         loads [output_load $made] control $control]
-    return [dict create id "[dict get $context prefix].$kind.[dict get $arc from].c$number.state" \
-        label "[dict get $description name] $kind [dict get $arc from] [dict get $case name] state" \
+    return [dict create id "[dict get $context prefix].$kind.[dict get $arc from].c[join $numbers .c].state" \
+        label "[dict get $description name] $kind [dict get $arc from] [join $names {, }] state" \
         deck [deck::text $spec] points {0} measures $measures transients 1 \
-        next [list probe::stored $context $arc $kind $number $nodes]]
+        next [list probe::stored $context $arc $kind $numbers $nodes]]
 }
 
 # Turn a state job's values into initial conditions, after checking that the
-# output holds the level that the case stores, and start the case's searches
-proc probe::stored {context arc kind number nodes job values} {
-    set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+# output holds the level that each case stores, and start the cases' searches
+proc probe::stored {context arc kind numbers nodes job values} {
     set vdd [dict get $context corner vdd]
-    set output [deck::node [dict get $made output]]
     set measured [dict get $values 0]
-    set level [dict get $measured n[lsearch -exact $nodes $output]]
-    set rail [expr {[dict get $made held] * $vdd}]
-    if {abs($level - $rail) > 0.1 * $vdd} {
-        error "[dict get $job label]: [dict get $made output] is [format %.3f $level] V at the capture, not at the stored level of [dict get $made held]"
+    set jobs {}
+    set member 0
+    foreach number $numbers {
+        set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+        set output [deck::node [dict get $made output]]
+        set level [dict get $measured s${member}n[lsearch -exact $nodes $output]]
+        set rail [expr {[dict get $made held] * $vdd}]
+        if {abs($level - $rail) > 0.1 * $vdd} {
+            error "[dict get $job label]: [dict get $made output] is [format %.3f $level] V at the capture of [dict get [case $context $arc $kind $number] name], not at the stored level of [dict get $made held]"
+        }
+        set conditions {}
+        for {set index 0} {$index < [llength $nodes]} {incr index} {
+            lappend conditions "v([lindex $nodes $index])=[deck::number [dict get $measured s${member}n$index]]"
+        }
+        lappend jobs {*}[first $context $arc $kind $number [list ".ic [join $conditions]"]]
+        incr member
     }
-    set conditions [lmap node $nodes measure [dict get $job measures] {
-        string cat "v($node)=" [deck::number [dict get $measured $measure]]
-    }]
-    return [first $context $arc $kind $number [list ".ic [join $conditions]"]]
+    return $jobs
+}
+
+# The cases of an arc that capture a stored state, in groups that share one
+# state job, each in the order of its captures. A case joins a group where
+# the group's last case has the same start levels and load, each of its preparing
+# ramps is one of the case's, the case's other ramps start at that capture or
+# later, and the case captures after it.
+proc probe::groups {context arc kind} {
+    set count [llength [arcs::${kind}::cases [dict get $context cell] $arc]]
+    set found {}
+    for {set number 0} {$number < $count} {incr number} {
+        set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
+        if {[dict get $made capture] ne ""} {
+            lappend found [list $number $made]
+        }
+    }
+    set groups {}
+    foreach item [lsort -real -index 1 [lmap item $found {
+        list [lindex $item 0] [dict get [lindex $item 1] capture] [lindex $item 1]
+    }]] {
+        lassign $item number capture made
+        set joined 0
+        set index 0
+        foreach group $groups {
+            if {[extends [lindex $group end 1] $made]} {
+                lset groups $index end+1 [list $number $made]
+                set joined 1
+                break
+            }
+            incr index
+        }
+        if {!$joined} {
+            lappend groups [list [list $number $made]]
+        }
+    }
+    return [lmap group $groups {lmap member $group {lindex $member 0}}]
+}
+
+# Tell whether one probe's preparation is the start of another's
+proc probe::extends {earlier later} {
+    set capture [dict get $earlier capture]
+    if {[dict get $later capture] <= $capture} {
+        return 0
+    }
+    if {[dict get $earlier levels] ne [dict get $later levels] || [dict get $earlier load] != [dict get $later load]} {
+        return 0
+    }
+    set rest [dict get $later prepare]
+    foreach ramp [dict get $earlier prepare] {
+        set at [lsearch -exact $rest $ramp]
+        if {$at < 0} {
+            return 0
+        }
+        set rest [lreplace $rest $at $at]
+    }
+    foreach ramp $rest {
+        if {[lindex $ramp 1] < $capture} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The first probes of a case: both ends of each seed, and the kind's seed at
@@ -215,10 +308,13 @@ proc probe::job {context arc kind number conditions probes} {
     set description [dict get $context cell]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
+    variable optional
     set names $measures
     if {[llength $conditions]} {
         lappend names {*}$held_measures
     }
+    set case [case $context $arc $kind $number]
+    lassign [grid $description $arc $kind] rows columns
     set control {}
     set points {}
     set done {}
@@ -236,30 +332,92 @@ proc probe::job {context arc kind number conditions probes} {
         }
         set point p[llength $points]
         lappend points $point
-        lappend done [dict replace $probe point $point]
+        set clock [clock_middle $description [dict get $shifted ramps]]
+        lappend done [dict replace $probe point $point clock $clock \
+            limit [limit $context [dict get $made load] [lindex $columns [dict get $probe column]] $case]]
         lassign [dict get $shifted window] from to
         set node [deck::node [dict get $made output]]
+        set since [expr {$clock eq "" ? $from : $clock}]
         lappend control "tran [deck::number [expr {$flop::step / 10}]] [deck::number $to] 0 [deck::number $flop::step]" \
             "echo point $point" \
             "meas tran vlow min v($node) from=[deck::number $from] to=[deck::number $to]" \
-            "meas tran vhigh max v($node) from=[deck::number $from] to=[deck::number $to]"
+            "meas tran vhigh max v($node) from=[deck::number $from] to=[deck::number $to]" \
+            "meas tran plow min v($node) from=[deck::number $since] to=[deck::number $to]" \
+            "meas tran phigh max v($node) from=[deck::number $since] to=[deck::number $to]" \
+            "meas tran tq when v($node)=[deck::number [expr {$vdd / 2}]] cross=last"
         if {[llength $conditions]} {
             set quiet [deck::number [dict get $shifted quiet]]
             lappend control "meas tran qlow min v($node) from=0 to=$quiet" "meas tran qhigh max v($node) from=0 to=$quiet"
         }
         lappend control "destroy all"
     }
-    set case [case $context $arc $kind $number]
     set spec [dict create title "[dict get $case name], [llength $probes] probes" corner $corner \
         netlist [dict get $context netlist] cell $description options $flop::options \
         sources $sources loads [output_load $first] extra $conditions control $control]
     set xs [lmap probe $probes {format %.1f [dict get $probe x]}]
     return [dict create id "[dict get $context prefix].$kind.[dict get $arc from].c$number.b[incr serial]" \
         label "[dict get $description name] $kind [dict get $arc from] [dict get $case name] at [join $xs {, }] ps" \
-        deck [deck::text $spec] points $points measures $names transients [llength $probes] \
+        deck [deck::text $spec] points $points measures $names optional $optional transients [llength $probes] \
         probes $done number $number conditions $conditions \
         new [dict get $first new] old [dict get $first old] held [dict get $first held] \
+        aim [aim $case] quiet [dict exists $case quiet] \
         next [list probe::advance $context $arc $kind]]
+}
+
+# The level at which a probe of a case passes
+proc probe::aim {case} {
+    if {[dict exists $case aim]} {
+        return [dict get $case aim]
+    }
+    return captured
+}
+
+# The outcomes on the early side of a case's boundary
+proc probe::side {case} {
+    if {[aim $case] eq "kept"} {
+        return {captured late disturbed}
+    }
+    return {captured}
+}
+
+# The 50% point (s) of the clock's last rising ramp among some ramps, or ""
+# for none. Without one, the quiet check covers the settled window alone.
+proc probe::clock_middle {description ramps} {
+    set clock [flop::clock $description]
+    set found ""
+    foreach ramp [lsort -real -index 1 $ramps] {
+        lassign $ramp pin start duration level
+        if {$pin eq $clock && $level == 1} {
+            set found [expr {$start + $duration / 2.0}]
+        }
+    }
+    return $found
+}
+
+# The latest passing CLK-to-Q (s) of a probe of a case at a clock slew and
+# load (ns and pF), or "" where the case times no output edge: the case's
+# push-out, else pushout, times the entry of the library's CLK-to-Q table
+# for that edge
+proc probe::limit {context load slew case} {
+    variable pushout
+    if {![dict exists $case timed]} {
+        return ""
+    }
+    set factor $pushout
+    if {[dict exists $case pushout]} {
+        set factor [dict get $case pushout]
+    }
+    set edge [dict get $case timed]
+    if {![dict exists $context references $edge]} {
+        error "[dict get $case name]: no CLK-to-Q table of the $edge edge to time the output against"
+    }
+    lassign [dict get $context references $edge] slews loads table
+    set row [lsearch -exact -real $slews $slew]
+    set column [lsearch -exact -real $loads $load]
+    if {$row < 0 || $column < 0} {
+        error "[dict get $case name]: the CLK-to-Q table has no entry at $slew ns and $load pF"
+    }
+    return [expr {$factor * [lindex $table $row $column] * 1e-9}]
 }
 
 # The levels, ramps and windows of a probe after its capture, with times
@@ -292,14 +450,46 @@ proc probe::outcome {context job values} {
     return [search::outcome $vlow $vhigh [dict get $job new] [dict get $job old] $vdd]
 }
 
+# The outcome of one probe against its case's aim: late where the output
+# reaches the aimed level after the probe's limit or, in a quiet case, leaves
+# the old level on the way
+proc probe::judged {context job probe values} {
+    set outcome [outcome $context $job $values]
+    set aim [dict get $job aim]
+    if {$outcome ne $aim} {
+        return $outcome
+    }
+    set vdd [dict get $context corner vdd]
+    if {[dict get $job quiet]} {
+        set rail [expr {[dict get $job old] * $vdd}]
+        if {abs([dict get $values plow] - $rail) > 0.1 * $vdd || abs([dict get $values phigh] - $rail) > 0.1 * $vdd} {
+            return late
+        }
+    }
+    set limit [dict get $probe limit]
+    if {$limit ne ""} {
+        if {[dict get $probe clock] eq ""} {
+            error "a probe at x = [dict get $probe x] ps is timed against the clock, which does not move"
+        }
+        if {![dict exists $values tq]} {
+            error "the output ended $aim at x = [dict get $probe x] ps but never crossed VDD/2"
+        }
+        set delay [expr {[dict get $values tq] - [dict get $probe clock]}]
+        if {$delay < 0 || $delay > $limit} {
+            return late
+        }
+    }
+    return $outcome
+}
+
 # The probes of a finished run in their searches, each with its history
 proc probe::searches {context job values} {
     set found [dict create]
     foreach probe [dict get $job probes] {
-        set outcome [outcome $context $job [dict get $values [dict get $probe point]]]
+        set outcome [judged $context $job $probe [dict get $values [dict get $probe point]]]
         set key [dict get $probe key]
         if {![dict exists $found $key]} {
-            dict set found $key [dict remove $probe x point]
+            dict set found $key [dict remove $probe x point clock limit]
         }
         set history [dict get $found $key history]
         lappend history [list [dict get $probe x] $outcome]
@@ -316,9 +506,10 @@ proc probe::advance {context arc kind job values} {
     lassign [grid [dict get $context cell] $arc $kind] rows columns
     set case [case $context $arc $kind $number]
     set probes {}
+    set side [side $case]
     dict for {key search} [searches $context $job $values] {
         set history [dict get $search history]
-        set x [search::next $history "" [dict get $search step] $ceiling]
+        set x [search::next $history "" [dict get $search step] $ceiling $side]
         if {$x ne ""} {
             lappend probes [dict replace $search x $x]
             continue
@@ -332,7 +523,7 @@ proc probe::advance {context arc kind job values} {
             continue
         }
         set chain [dict get $search chain]
-        set found [lindex [search::result $history $ceiling] 0]
+        set found [lindex [search::result $history $ceiling $side] 0]
         set seed $found
         if {[llength $chain]} {
             set seed [expr {2 * $found - [lindex $chain end]}]
@@ -354,8 +545,8 @@ proc probe::ceiling {kind} {
     return [arcs::${kind}::ceiling]
 }
 
-# The first jobs: a state job for each case where the kind captures one,
-# else the first probes
+# The first jobs: a state job for each group of cases where the kind
+# captures a state, else the first probes
 proc probe::jobs {context arc kind} {
     set jobs {}
     set count [llength [arcs::${kind}::cases [dict get $context cell] $arc]]
@@ -363,9 +554,10 @@ proc probe::jobs {context arc kind} {
         set made [made $context $arc $kind $number 0 0 [arcs::${kind}::seed]]
         if {[dict get $made capture] eq ""} {
             lappend jobs {*}[first $context $arc $kind $number {}]
-        } else {
-            lappend jobs [state_job $context $arc $kind $number]
         }
+    }
+    foreach group [groups $context $arc $kind] {
+        lappend jobs [state_job $context $arc $kind $group]
     }
     return $jobs
 }
@@ -396,7 +588,7 @@ proc probe::boundaries {context arc kind results} {
                 if {![dict exists $histories $key]} {
                     error "$what: the search was not run"
                 }
-                if {[catch {search::result [dict get $histories $key] [ceiling $kind]} boundary]} {
+                if {[catch {search::result [dict get $histories $key] [ceiling $kind] [side $case]} boundary]} {
                     error "$what: $boundary"
                 }
                 dict set found $number $row $column $boundary

@@ -5,11 +5,15 @@ namespace eval results {
     variable fatal {^\s*(?:error|fatal)\y|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (?:few|many) parameters for subcircuit|could not find|singular matrix|failed!\s*$}
 }
 
-# Lines that make the run worthless, failed measures among them
-proc results::errors {text} {
+# Lines that make the run worthless, failed measures among them, except
+# the failure of a measure named in optional
+proc results::errors {text {optional {}}} {
     variable fatal
     set found {}
     foreach line [split $text \n] {
+        if {[failed $line $optional]} {
+            continue
+        }
         if {[regexp -nocase -- $fatal $line]} {
             lappend found [string trim $line]
         }
@@ -17,13 +21,27 @@ proc results::errors {text} {
     return $found
 }
 
+# Tell whether a line reports the failure of one of some measures, as
+# "Error: measure  tq  when(WHEN) : out of interval" and then
+# "meas tran tq when ... failed!"
+proc results::failed {line names} {
+    foreach name $names {
+        if {[regexp -nocase "^\\s*error: measure\\s+$name\\s" $line]
+                || [regexp -nocase "^\\s*meas\\s+\\S+\\s+$name\\s.*failed!\\s*\$" $line]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Read the measures of each point.
 # A point starts at the line "point KEY" that the deck echoes. Every measure
 # must then appear once as "NAME = NUMBER", which ngspice may follow with its
-# own fields such as "targ= trig=".
-proc results::parse {text points measures} {
+# own fields such as "targ= trig=". A measure in optional may fail, and is
+# then missing from its point.
+proc results::parse {text points measures {optional {}}} {
     variable number
-    set found [errors $text]
+    set found [errors $text $optional]
     if {[llength $found]} {
         error "ngspice reported: [join [lrange $found 0 2] {; }]"
     }
@@ -44,7 +62,7 @@ proc results::parse {text points measures} {
             dict set values $point {}
             continue
         }
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=} $line -> name] || $name ni $measures} {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=} $line -> name] || ($name ni $measures && $name ni $optional)} {
             continue
         }
         set field "\\s+\[a-z\]+=\\s*$number"

@@ -1,9 +1,11 @@
 # Boundary searches of constraint arcs
 
-# A search looks for the greatest x (ps) at which a probe still captures the
-# new level, given that it captures at every x below that boundary and not
-# above it. Each probe ends captured, kept (the old level) or disturbed
-# (neither rail). The history is a list of {x outcome}.
+# A search looks for the greatest x (ps) at which a probe still ends on the
+# early side, given that every x below that boundary does and none above it.
+# Each probe ends captured (the new level), late (the aimed level, but with
+# the output moving later than the case allows), kept (the old level) or
+# disturbed (neither rail). The early side is a list of outcomes (side), by
+# default captured alone. The history is a list of {x outcome}.
 namespace eval search {
     # Least bracket (ps), or this share of the boundary, whichever is larger
     variable least 2.0
@@ -22,17 +24,17 @@ proc search::tolerance {value} {
     return [expr {max($least, $share * abs($value))}]
 }
 
-# The greatest captured x and the least other x, with a check that no
-# capture lies above a miss
-proc search::ends {history} {
+# The greatest x on the early side and the least other x, with a check that
+# no early outcome lies above a late one
+proc search::ends {history {side {captured}}} {
     set captured ""
     set missed ""
     foreach item $history {
         lassign $item x outcome
-        if {$outcome ni {captured kept disturbed}} {
+        if {$outcome ni {captured late kept disturbed}} {
             error "probe at $x ps ended \"$outcome\", which is no outcome"
         }
-        if {$outcome eq "captured"} {
+        if {$outcome in $side} {
             if {$captured eq "" || $x > $captured} {
                 set captured $x
             }
@@ -41,7 +43,7 @@ proc search::ends {history} {
         }
     }
     if {$captured ne "" && $missed ne "" && $captured > $missed} {
-        error "a probe at $captured ps captured after one at $missed ps did not, so the capture is not monotonic"
+        error "a probe at $captured ps ended on the early side after one at $missed ps did not, so the outcome is not monotonic"
     }
     return [list $captured $missed]
 }
@@ -50,7 +52,7 @@ proc search::ends {history} {
 # gallop starts with the given step, or the default one. A ceiling is the
 # greatest x that a deck can apply. A capture there ends the search, because
 # every x above it gives the same deck.
-proc search::next {history seed {first ""} {ceiling ""}} {
+proc search::next {history seed {first ""} {ceiling ""} {side {captured}}} {
     variable early
     variable probes
     set step $search::step
@@ -64,7 +66,7 @@ proc search::next {history seed {first ""} {ceiling ""}} {
     if {[llength $history] >= $probes} {
         error "no boundary within [llength $history] probes"
     }
-    lassign [ends $history] captured missed
+    lassign [ends $history $side] captured missed
     set count [llength $history]
     if {$first ne ""} {
         set step $first
@@ -76,13 +78,13 @@ proc search::next {history seed {first ""} {ceiling ""}} {
             return ""
         }
         if {$captured >= $late} {
-            error "a probe at $late ps still captured, so the bracket $early to $late ps does not hold the boundary"
+            error "a probe at $late ps still ended on the early side, so the bracket $early to $late ps does not hold the boundary"
         }
         return [expr {min($captured + $step * 2 ** ($count - 1), $late)}]
     }
     if {$captured eq ""} {
         if {$missed <= $early} {
-            error "a probe at $early ps did not capture, so the bracket $early to $late ps does not hold the boundary"
+            error "a probe at $early ps did not end on the early side, so the bracket $early to $late ps does not hold the boundary"
         }
         return [expr {max($missed - $step * 2 ** ($count - 1), $early)}]
     }
@@ -94,11 +96,11 @@ proc search::next {history seed {first ""} {ceiling ""}} {
     return [expr {round(5 * ($captured + $missed)) / 10.0}]
 }
 
-# The boundary of a finished search: the greatest captured x, the least x
-# that did not capture, and the outcome there. A search that captured at its
+# The boundary of a finished search: the greatest x on the early side, the
+# least x on the other, and the outcome there. A search that captured at its
 # ceiling ends there, with no miss.
-proc search::result {history {ceiling ""}} {
-    lassign [ends $history] captured missed
+proc search::result {history {ceiling ""} {side {captured}}} {
+    lassign [ends $history $side] captured missed
     if {$ceiling ne "" && $missed eq "" && $captured ne "" && $captured >= $ceiling} {
         return [list $captured "" ceiling]
     }

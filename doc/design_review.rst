@@ -3,8 +3,9 @@ Design review
 
 The plan of the library went through a design review before any design work, a
 second reading of the plan found three more cases, and a third review followed the
-first trial of the register-file block. This page lists each finding with its failing
-case, the fix that the library carries and the test or run that covers it. A finding whose
+first trial of the register-file block. Faults found in use close the page. This page
+lists each finding with its failing case, the fix that the library carries and the
+test or run that covers it. A finding whose
 test does not exist yet has a row in ``signoff/pending`` under ``plan:review:N`` or
 ``plan:case:N``.
 
@@ -231,3 +232,21 @@ are not built yet, and each rule below is part of that part's description.
      - The busy bit takes (Q | set) & !clear, with the OR built from the library's
        gates and the final AND in ``regcells_anddfr_1``.
      - not built yet, ``plan:case:3``
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Constraints at the capture boundary: OpenSTA passed a chain that lost its data at tt and ss.
+     - high
+     - Constraints where CLK-to-Q grows by 10%.
+     - spec row ``chain_stores``

@@ -380,9 +380,10 @@ corner under mismatch. Neither was run with mismatch yet, so both stand in
 ``signoff/pending``.
 
 The Liberty hold time of D0 lies below the shortest CLK-to-Q, so STA asks for
-no hold buffer in a Q-to-D0 loop. At 18.6 ps slews the hold of a falling D0 is
-0.250 ns at tt, 0.422 ns at ss and 0.168 ns at ff, against CLK-to-Q into 1 fF
-of at least 0.469 ns, 0.795 ns and 0.315 ns.
+no hold buffer in a Q-to-D0 loop. In the committed libraries at 18.6 ps slews,
+the greater hold of D0 (D0 rising) is 0.238 ns at tt, 0.386 ns at ss and
+0.154 ns at ff, against CLK-to-Q into 1 fF of at least 0.256 ns, 0.406 ns and
+0.166 ns (Q falling).
 
 A faster cell
 -------------

@@ -56,3 +56,12 @@ test "results: CPU time from the shell" {
     fails {cannot read the CPU time} {results::cpu "0m0.000s 0m0.000s\n"}
     fails {cannot read the CPU time} {results::cpu "0m0.000s 0m0.000s\n1.5 0.2\n"}
 }
+
+test "results: an optional measure may fail and is then missing, any other failure voids the run" {
+    set text "point 1\ndelay = 1e-11\nError: measure  tq  when(WHEN) : out of interval\n meas tran tq when v(q)=0.6 cross=last failed!\n"
+    same {1 {delay 1e-11}} [results::parse $text {1} {delay} {tq}] "values without tq"
+    same {1 {delay 1e-11 tq 2e-10}} [results::parse "point 1\ndelay = 1e-11\ntq = 2e-10\n" {1} {delay} {tq}] "values with tq"
+    fails {ngspice reported: Error: measure  tq} {results::parse $text {1} {delay}}
+    fails {ngspice reported: Error: measure  tq} {results::parse $text {1} {delay} {tqx}}
+    fails {no delay at point 1} {results::parse "point 1\ntq = 2e-10\n" {1} {delay} {tq}}
+}

@@ -41,8 +41,8 @@ test "search: the bracket stops at 2 ps, or at 2% just past 100 ps" {
 }
 
 test "search: a bracket that does not hold the boundary stops the search" {
-    fails {at 8000.0 ps still captured} {searchtest::run 9000 150}
-    fails {at -8000.0 ps did not capture} {searchtest::run -9000 150}
+    fails {at 8000.0 ps still ended on the early side} {searchtest::run 9000 150}
+    fails {at -8000.0 ps did not end on the early side} {searchtest::run -9000 150}
 }
 
 test "search: a capture at the ceiling ends the search there, and a miss just below it still brackets" {
@@ -70,7 +70,7 @@ test "search: a ceiling given to one search leaves the next search's bracket alo
     same 8000.0 $search::late "late end after a search with a ceiling"
     search::next {{-100 captured}} -400 50
     same 8.0 $search::step "first step after a search with its own"
-    fails {still captured} {search::next {{8000.0 captured}} 100}
+    fails {still ended on the early side} {search::next {{8000.0 captured}} 100}
 }
 
 test "width: the shortest pulse is the search's ceiling" {

@@ -9,8 +9,16 @@ namespace eval seedtest {
     variable width {kind width from CLK}
 }
 
+# A CLK-to-Q table of 10 ns at every clock slew, which no probe here exceeds
+proc seedtest::references {} {
+    set slews $library::slews
+    set table [lrepeat [llength $slews] [lrepeat [llength $library::loads] 10.0]]
+    return [dict create rise [list $slews $library::loads $table] fall [list $slews $library::loads $table]]
+}
+
 # Probe values against a boundary (ps) for each case number: captured at and
-# below it, the old level above it, and the stored level before the edge
+# below it, the old level above it, and the stored level before the edge.
+# Q crosses VDD/2 0.1 ns after the CLK 50% point.
 proc seedtest::values {job boundaries {held ""}} {
     set vdd 1.2
     if {$held eq ""} {
@@ -22,7 +30,8 @@ proc seedtest::values {job boundaries {held ""}} {
         set level [expr {[dict get $probe x] <= $boundary ? [dict get $job new] : [dict get $job old]}]
         set q [expr {$level * $vdd}]
         set h [expr {$held * $vdd}]
-        dict set values [dict get $probe point] [dict create vlow $q vhigh $q qlow $h qhigh $h]
+        dict set values [dict get $probe point] [dict create vlow $q vhigh $q plow $q phigh $q qlow $h qhigh $h \
+            tq [expr {[dict get $probe clock] + 1e-10}]]
     }
     return $values
 }
@@ -31,7 +40,8 @@ proc seedtest::values {job boundaries {held ""}} {
 # return its results and probe count
 proc seedtest::run {arc kind seeds boundaries} {
     variable flop
-    set context [dict create cell $flop corner [corners::get typ_1p20V_25C] prefix t netlist n.spice seeds $seeds]
+    set context [dict create cell $flop corner [corners::get typ_1p20V_25C] prefix t netlist n.spice seeds $seeds \
+        references [references]]
     set queue {}
     dict for {number boundary} $boundaries {
         lappend queue {*}[probe::first $context $arc $kind $number [list {.ic v(q)=0}]]
@@ -241,15 +251,24 @@ test "probe: a stored state that does not hold its level fails the probe" {
 
 test "probe: a state job whose output is off the stored level stops the search" {
     set context [dict create cell $seedtest::flop corner [corners::get typ_1p20V_25C] prefix t netlist n.spice seeds {}]
-    set job [dict create label "state of D1 setup rise" measures {n0 n1}]
-    set jobs [probe::stored $context $seedtest::arc constraint 0 {xdut.x1 q} $job {0 {n0 1.2 n1 0.01}}]
+    dict set context references [seedtest::references]
+    set job [dict create label "state of D1 setup rise" measures {s0n0 s0n1}]
+    set jobs [probe::stored $context $seedtest::arc constraint 0 {xdut.x1 q} $job {0 {s0n0 1.2 s0n1 0.01}}]
     same [list {.ic v(xdut.x1)=1.2 v(q)=0.01}] [dict get [lindex $jobs 0] conditions] "initial conditions"
-    fails {Q is 1.100 V at the capture, not at the stored level of 0} \
-        {probe::stored $context $seedtest::arc constraint 0 {xdut.x1 q} $job {0 {n0 1.2 n1 1.1}}}
+    fails {Q is 1.100 V at the capture of D1 setup rise D0=0 S=1, not at the stored level of 0} \
+        {probe::stored $context $seedtest::arc constraint 0 {xdut.x1 q} $job {0 {s0n0 1.2 s0n1 1.1}}}
+
+    # A shared state job holds the later case's state under its own names
+    set job [dict create label "state of D1 setup rise, D1 hold fall" measures {s0n0 s0n1 s1n0 s1n1}]
+    set jobs [probe::stored $context $seedtest::arc constraint {0 3} {xdut.x1 q} $job {0 {s0n0 1.2 s0n1 0.01 s1n0 0.3 s1n1 0.02}}]
+    same [list {.ic v(xdut.x1)=0.3 v(q)=0.02}] [dict get [lindex $jobs end] conditions] "initial conditions of the hold case"
+    fails {at the capture of D1 hold fall D0=0 S=1} \
+        {probe::stored $context $seedtest::arc constraint {0 3} {xdut.x1 q} $job {0 {s0n0 1.2 s0n1 0.01 s1n0 0.3 s1n1 0.9}}}
 }
 
 test "probe: later probes of a run alter the sources of the first" {
-    set context [dict create cell $seedtest::flop corner [corners::get typ_1p20V_25C] prefix t netlist n.spice seeds {}]
+    set context [dict create cell $seedtest::flop corner [corners::get typ_1p20V_25C] prefix t netlist n.spice seeds {} \
+        references [seedtest::references]]
     set search [probe::search $context $seedtest::arc constraint 0 0 0 {}]
     set job [probe::job $context $seedtest::arc constraint 0 [list {.ic v(q)=0}] \
         [list [dict replace $search x 100.0] [dict replace $search x 140.0]]]

@@ -81,15 +81,15 @@ module regcells_mxdfr_1 (Q, D0, D1, S, CLK, RESET_B);
 	specify
 		(posedge CLK => (Q : (((S & D1)) | ((~(S) & D0))))) = (0.329, 0.319);
 		(negedge RESET_B => (Q : 1'b0)) = (0.242, 0.242);
-		$setuphold(posedge CLK &&& check_D0, posedge D0 &&& check_D0, -0.214, 0.238, notifier);
-		$setuphold(posedge CLK &&& check_D0, negedge D0 &&& check_D0, -0.096, 0.098, notifier);
-		$setuphold(posedge CLK &&& check_D1, posedge D1 &&& check_D1, -0.218, 0.242, notifier);
-		$setuphold(posedge CLK &&& check_D1, negedge D1 &&& check_D1, -0.096, 0.098, notifier);
-		$setuphold(posedge CLK &&& check_S, posedge S &&& check_S, -0.076, 0.266, notifier);
-		$setuphold(posedge CLK &&& check_S, negedge S &&& check_S, -0.104, 0.200, notifier);
+		$setuphold(posedge CLK &&& check_D0, posedge D0 &&& check_D0, 0.012, 0.238, notifier);
+		$setuphold(posedge CLK &&& check_D0, negedge D0 &&& check_D0, -0.042, 0.126, notifier);
+		$setuphold(posedge CLK &&& check_D1, posedge D1 &&& check_D1, 0.010, 0.242, notifier);
+		$setuphold(posedge CLK &&& check_D1, negedge D1 &&& check_D1, -0.042, 0.126, notifier);
+		$setuphold(posedge CLK &&& check_S, posedge S &&& check_S, -0.006, 0.266, notifier);
+		$setuphold(posedge CLK &&& check_S, negedge S &&& check_S, 0.044, 0.200, notifier);
 		$width(posedge CLK, 0.178, 0, notifier);
 		$width(negedge CLK, 0.308, 0, notifier);
-		$recrem(posedge RESET_B, posedge CLK, -0.340, 0.344, notifier);
+		$recrem(posedge RESET_B, posedge CLK, -0.087, 0.344, notifier);
 		$width(negedge RESET_B, 0.184, 0, notifier);
 	endspecify
 endmodule

@@ -3,8 +3,14 @@
 namespace eval arcs::constraint {
     # Start of each case's first search (ps after the CLK 50% point)
     variable seed 150.0
-    # The data ramp ends this long (s) after the preparation at the earliest
-    variable lead 0.2e-9
+    # The data ramp starts this long (s) after the preparation at the earliest,
+    # after the capture of a hold case
+    variable lead 0.3e-9
+}
+
+# The probes are timed against the CLK-to-Q tables of these kinds
+proc arcs::constraint::needs {} {
+    return rising_edge
 }
 
 proc arcs::constraint::seed {} {
@@ -23,7 +29,9 @@ proc arcs::constraint::axes {description arc} {
 # the old level stored and captures the new one. A hold case starts with the
 # new level stored, so the edge must change Q to the old level while the pin
 # moves to the new one after it. At tt, both levels of the unselected data
-# input gave the same D0 hold at every grid point.
+# input gave the same D0 hold at every grid point. A setup case aims to
+# capture the new level and a hold case to keep the old one, each with Q
+# timed against the CLK-to-Q table.
 proc arcs::constraint::cases {description arc} {
     set pin [dict get $arc from]
     set data [flop::data $description]
@@ -45,9 +53,13 @@ proc arcs::constraint::cases {description arc} {
                     continue
                 }
                 lappend seen $new
+                set aimed [expr {$check eq "setup" ? $new : $old}]
+                set output [lindex [cell::outputs $description] 0]
                 lappend found [dict create name "$pin $check $edge [flop::label $side]" check $check edge $edge \
                     before [concat {*}[lmap name $data {list $name [dict get $before $name]}]] \
-                    after [concat {*}[lmap name $data {list $name [dict get $after $name]}]] old $old new $new]
+                    after [concat {*}[lmap name $data {list $name [dict get $after $name]}]] old $old new $new \
+                    aim [expr {$check eq "setup" ? "captured" : "kept"}] \
+                    timed [expr {[flop::output $description $output $aimed] ? "rise" : "fall"}]]
             }
         }
     }
@@ -58,7 +70,9 @@ proc arcs::constraint::cases {description arc} {
 }
 
 # Store the old level, then move the pin x ps after the CLK 50% point. A hold
-# case stores the new level and sets the old data up before the capture.
+# case stores the new level and sets the old data up at the capture of the
+# setup case with that preparation, and captures its own state one capture
+# time later, so that both cases share a state job.
 proc arcs::constraint::deck {context arc case slew clock_slew x} {
     variable lead
     set description [dict get $context cell]
@@ -71,10 +85,13 @@ proc arcs::constraint::deck {context arc case slew clock_slew x} {
         set prepared [flop::prepare $description $before $load]
         set prepare [dict get $prepared ramps]
         set held [dict get $case old]
+        set capture [expr {[dict get $prepared ready] + $flop::capture}]
     } else {
         set prepared [flop::prepare $description $after $load]
-        set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $after $before [dict get $prepared ready]]]
+        set change [expr {[dict get $prepared ready] + $flop::capture}]
+        set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $after $before $change]]
         set held [dict get $case new]
+        set capture [expr {$change + $flop::capture}]
     }
     set ready [dict get $prepared ready]
     set ramp [expr {$slew * 1e-9 / 0.6}]
@@ -88,16 +105,17 @@ proc arcs::constraint::deck {context arc case slew clock_slew x} {
         [list $pin $data $ramp [expr {[dict get $case edge] eq "rise"}]]]
     set settled [expr {max($middle + $clock_ramp / 2, $data + $ramp) + [flop::settling $load]}]
     return [probe::parts $description $case "$pin [dict get $case name], $slew ns against $clock_slew ns, $x ps" \
-        [dict get $prepared levels] $prepare $ramps [expr {$ready + $flop::capture}] $held $settled $load]
+        [dict get $prepared levels] $prepare $ramps $capture $held $settled $load]
 }
 
 proc arcs::constraint::jobs {context arc} {
     return [probe::jobs $context $arc constraint]
 }
 
-# Setup is the latest capturing arrival of a setup case, negated, and hold
-# the earliest arrival of a hold case that lets the edge store the old
-# level, each the greatest over the cases of an edge
+# Setup is the latest arrival of a setup case that captures with CLK-to-Q
+# within the push-out, negated, and hold the earliest arrival of a hold case
+# at which the edge stores the old level within it, each the greatest over
+# the cases of an edge
 proc arcs::constraint::collect {context arc results} {
     set description [dict get $context cell]
     set name [dict get $description name]

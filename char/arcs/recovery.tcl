@@ -5,6 +5,11 @@ namespace eval arcs::recovery {
     variable seed 0.0
 }
 
+# The probes are timed against the CLK-to-Q tables of these kinds
+proc arcs::recovery::needs {} {
+    return rising_edge
+}
+
 proc arcs::recovery::seed {} {
     variable seed
     return $seed
@@ -15,15 +20,21 @@ proc arcs::recovery::axes {description arc} {
         [library::pin_axis $description [flop::clock $description]]]
 }
 
-# One case: the clear is released around an edge that stores a one
+# Two cases of one deck: the clear is released around an edge that stores a
+# one. The recovery case aims to capture it with CLK-to-Q within the
+# push-out, and the removal case to keep Q cleared, quiet from the edge on.
 proc arcs::recovery::cases {description arc} {
     lassign [flop::clear $description] pin active
     if {[dict get $arc from] ne $pin} {
         error "recovery of [dict get $arc from]: [dict get $arc from] is not the clear of the ff"
     }
     set data [lindex [flop::states $description 1] 0]
-    return [list [dict create name "release [flop::label $data]" data $data edge [expr {$active ? "fall" : "rise"}] \
-        new 1 old 0]]
+    set edge [expr {$active ? "fall" : "rise"}]
+    set output [lindex [cell::outputs $description] 0]
+    set timed [expr {[flop::output $description $output 1] ? "rise" : "fall"}]
+    return [list \
+        [dict create name "recovery [flop::label $data]" data $data edge $edge new 1 old 0 aim captured timed $timed] \
+        [dict create name "removal [flop::label $data]" data $data edge $edge new 1 old 0 aim kept quiet 1]]
 }
 
 # Hold the clear, then release it x ps after the CLK 50% point
@@ -59,8 +70,9 @@ proc arcs::recovery::jobs {context arc} {
     return [probe::jobs $context $arc recovery]
 }
 
-# Recovery is the latest release that lets the edge store, negated, and
-# removal the earliest release that the edge leaves alone
+# Recovery is the latest release at which the edge stores within the
+# push-out, negated, and removal the earliest release that the edge leaves
+# alone, with Q quiet
 proc arcs::recovery::collect {context arc results} {
     set description [dict get $context cell]
     set name [dict get $description name]
@@ -68,21 +80,14 @@ proc arcs::recovery::collect {context arc results} {
     set found [probe::boundaries $context $arc recovery $results]
     lassign [probe::grid $description $arc recovery] rows columns
     set edge [dict get [lindex [cases $description $arc] 0] edge]
-    dict for {row columns_found} [dict get $found 0] {
-        dict for {column boundary} $columns_found {
-            if {[lindex $boundary 2] ne "kept"} {
-                error "$name $pin: the first late release at [lindex $boundary 1] ps leaves Q [lindex $boundary 2], not cleared"
-            }
-        }
-    }
     set groups {}
-    foreach {type command} {
-        recovery_rising {apply {{boundary} {expr {-[lindex $boundary 0] / 1000.0}}}}
-        removal_rising {apply {{boundary} {expr {[lindex $boundary 1] / 1000.0}}}}
+    foreach {type number command} {
+        recovery_rising 0 {apply {{boundary} {expr {-[lindex $boundary 0] / 1000.0}}}}
+        removal_rising 1 {apply {{boundary} {expr {[lindex $boundary 1] / 1000.0}}}}
     } {
         set timing [list [list string related_pin [flop::clock $description]] [list attr timing_type $type] \
             [liberty::table ${edge}_constraint $library::constraint_template $rows $columns \
-                [probe::table $found 0 $rows $columns $command]]]
+                [probe::table $found $number $rows $columns $command]]]
         lappend groups [list pin $pin [list group timing {} $timing]]
     }
     return [list {*}$groups {*}[probe::seeds $context $arc recovery $found $results]]

@@ -208,6 +208,7 @@ proc arcs::rising_edge::collect {context arc results} {
         limits::positive "$name $from>$to ${edge}_transition" $slew
         limits::growing "$name $from>$to ${edge}_transition" $slew $loads
         dict set tables $edge [dict create delay $delay slew $slew energy [tables::mean [dict get $gathered energy]]]
+        lappend contributions [list reference $to $edge $slews $loads $delay]
         lappend contributions [list note "$from>$to $edge slowest at the first point with [lindex $slowest 0]"]
     }
 

@@ -79,6 +79,7 @@ The characteriser and `make` take their worker count from `nproc`, which follows
 | ngspice | characterisation and benches |
 | KLayout, netgen | run by `signoff` for DRC and LVS |
 | OpenROAD | the pin access run of the row cells |
+| OpenSTA (`sta`) | the `chain` bench, which times a register chain with the committed Liberty |
 | Tcl 8.6 with tcllib | the characteriser, the Liberty and Verilog writers, the unit tests |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last

@@ -132,20 +132,23 @@ A flip-flop's clock and clear arcs are measured in edge trains. One deck covers 
 
 Setup, hold, recovery and removal are searched on a 3 by 3 grid of the first, middle and last slew of the constrained pin and of the clock (0.0186, 0.3294 and 2.5074 ns against 0.0186, 0.174 and 0.6408 ns for the multiplexed flip-flop). A setup probe stores the old level with a clock pulse, and a hold probe stores the new level and then sets the old data up. The pin then moves to the new level with its 50% point x ps after the clock's, and judges the output once it has settled at the first index load: captured at the new level, kept at the old one, or disturbed, each within 10% of VDD.
 
-The preparation of a case is simulated once. A state job runs it up to 0.1 ns after the stored level is ready and records every net of the subckt and the output there. Each probe of the case then starts from those voltages as `.ic` lines, without `uic`, so the operating point holds every net at its stored voltage and the transient covers only what follows, with every time shifted by the capture. A probe fails the run when the output leaves the stored level between the operating point and its first ramp. With `uic` instead, a boundary moved by 3 ps or more. Recovery probes hold the clear from the start and need no stored state. Without seeds, the stored-state probes of commit 8da4246 gave the libraries of 435f9ad at tt, ss and ff to the last digit, whose probes cleared and stored the flip-flop in every run.
+A constraint is the point where CLK-to-Q has grown by 10%, not the capture boundary. The pulsed front end stays transparent for its whole evaluation window, so data that arrives late in it is still stored, but Q then follows by D-to-Q, several hundred ps after the table's CLK-to-Q. STA gives every arrival that meets setup and hold the table's CLK-to-Q, so a capture boundary would let it pass paths that lose their data. Each probe therefore also measures Q's last crossing of VDD/2, and a probe whose output reaches the aimed level more than 1.1 times the table's CLK-to-Q after the CLK 50% point ends late. The table entry is that of the output's edge at the probe's clock slew and first index load, which is why the constraint and recovery arcs run after the others, once the clock arcs are collected.
+
+| group | value |
+|---|---|
+| `setup_rising` | the latest x at which the new level is captured within the push-out, negated, so an input that may change after the edge has a negative setup |
+| `hold_rising` | the earliest x at which the old level is stored within the push-out |
+| `recovery_rising` | the latest release of the clear at which the edge stores a one within the push-out, negated |
+| `removal_rising` | the earliest release that the edge leaves alone, with Q within 10% of VDD of zero from the CLK 50% point on |
+| `min_pulse_width` | the least width between 50% points at the heaviest load, with sharp edges: the clock high while storing either level, low between two edges that store each level in turn, and the clear active on a stored one with the clock low and high |
+
+For each edge of a data input, one side state is taken for each level that the edge can store, so a select pin has a case storing a one and one storing a zero, and each table holds the greatest value over its cases. Recovery and removal are two cases of one deck, each searched on its own.
+
+The preparation of a case is simulated once. A state job runs it up to 0.1 ns after the stored level is ready and records every net of the subckt and the output there. A hold case sets its old data up at that time and records its own state 0.1 ns later, so it shares the state job of the setup case whose preparation is the start of its own: the multiplexed flip-flop has 8 state jobs for its 16 constraint cases. Each probe of the case then starts from those voltages as `.ic` lines, without `uic`, so the operating point holds every net at its stored voltage and the transient covers only what follows, with every time shifted by the capture. A probe fails the run when the output leaves the stored level between the operating point and its first ramp. With `uic` instead, a boundary moved by 3 ps or more. Recovery probes hold the clear from the start and need no stored state.
 
 A search with a seed probes the seed's captured and missed x first. Where these bracket the boundary, the search ends with them. Otherwise it gallops from the seed in steps of the seed's tolerance, doubling each time. A search without a seed gallops from the kind's start value in steps of 8 ps or a tenth of the slower ramp, and the grid points of one row then run along the clock axis in turn, each started from the trend of the boundaries before it. Once the outcome flips, the bracket is halved until it is 2 ps or 2% of the boundary wide. A probe at 8 ns from the edge that still captures, or does not, a capture above a miss, or more than 30 probes stop the run. The probes of one case that are due at the same time share one ngspice run, each in a transient of its own, with the sources altered between them (`alter @vd1[pwl] = [ ... ]`), so the start-up and the model loading are paid once.
 
 The seeds are the captured and missed x of every search of the last run. The characteriser writes them beside the library as `regcells_CORNER.seeds`, one Tcl list a line of cell, kind, pin, case, pin slew, clock slew, captured and missed x. `make views` copies them to `char/seeds/`, and sign-off's `rebuilt` check holds the committed file equal to the one just built. A seed file that is missing or cannot be read, or a seed of a search that the cell does not have, stops the run. A search that has no seed, as in a new cell, runs without one. The seed only places the first two probes, and every figure comes from this build's own runs.
-
-| group | value |
-|---|---|
-| `setup_rising` | the latest capturing x, negated, so a pulsed input that may change after the edge has a negative setup |
-| `hold_rising` | the earliest x that keeps the old level; a disturbed output there stops the run |
-| `recovery_rising`, `removal_rising` | the same for the release of the clear, around an edge that stores a one |
-| `min_pulse_width` | the least width between 50% points at the heaviest load, with sharp edges: the clock high while storing either level, low between two edges that store each level in turn, and the clear active on a stored one with the clock low and high |
-
-For each edge of a data input, one side state is taken for each level that the edge can store, so a select pin has a case storing a one and one storing a zero, and each table holds the greatest value over its cases.
 
 Hidden-pin energies of a few fJ depend on the history of floating nodes. On the first drawn cell, a train with a clock pulse between slews moved them by up to 0.55 fJ against a deck of their own for each slew (the S fall with Q high at ss). The first move of D0 after a clock pulse, with Q low, cost 1.67 fJ at tt where a later move returned 0.37 fJ, and sign-off's runs see the later one.
 
