@@ -140,10 +140,19 @@ proc datasheet::flop_rows {} {
     lappend rows [list "Removal of RESET_B" ps 1000 1 [list timing RESET_B CLK removal_rising rise_constraint $check]]
     lappend rows [list "Pulse width, CLK high" ps 1000 1 [list timing CLK CLK min_pulse_width rise_constraint {}]]
     lappend rows [list "Pulse width, CLK low" ps 1000 1 [list timing CLK CLK min_pulse_width fall_constraint {}]]
+    lappend rows [list "Shortest period of a 50% CLK" ps 1000 1 period]
     lappend rows [list "Pulse width, RESET_B low" ps 1000 1 [list timing RESET_B RESET_B min_pulse_width fall_constraint {}]]
     lappend rows [list "Energy of a CLK rise that raises Q" fJ 1000 2 [list energy Q CLK rise_power $power]]
     lappend rows [list "Leakage" pW 1 1 leakage]
     return $rows
+}
+
+# The shortest period (ns) of a clock whose high and low phases are equal:
+# twice the greater of the CLK widths
+proc datasheet::period {cell} {
+    set high [timing $cell CLK CLK min_pulse_width rise_constraint {}]
+    set low [timing $cell CLK CLK min_pulse_width fall_constraint {}]
+    return [expr {2 * max($high, $low)}]
 }
 
 # Rows of a combinational cell: the delay of every arc and the leakage
@@ -483,7 +492,11 @@ proc datasheet::page {paths {kit_paths {}} {pairs {}}} {
     append text "hold the earliest change after CLK at which Q still takes the old data within it, "
     append text "and removal the earliest release after CLK that leaves Q at 0 throughout. "
     append text "Data that arrives later than the setup may still be stored, but Q then moves later than the tables say. "
-    append text "A negative setup means that the data can change that long after the rising edge of CLK with CLK-to-Q within the 10%.\n\n"
+    append text "A negative setup means that the data can change that long after the rising edge of CLK with CLK-to-Q within the 10%. "
+    append text "The CLK-low width is that of a running clock with equal high and low phases, "
+    append text "at which each edge stores its level with CLK-to-Q into 1 fF at most 5% over its table entry, "
+    append text "because the pulse generator recovers while CLK is low. "
+    append text "A clock with equal phases therefore needs a period of at least twice the greater CLK width, which the table gives.\n\n"
     append text "Setup, hold, recovery, removal and pulse widths are searched in ngspice on the extracted netlist of the same build, "
     append text "to 2 ps or 2% of the figure. "
     append text "Each search starts from a seed, the bracket that the last characterisation found, "

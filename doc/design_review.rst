@@ -250,3 +250,8 @@ Faults found in use
      - high
      - Constraints where CLK-to-Q grows by 10%.
      - spec row ``chain_stores``
+   * - 21
+     - A running clock at the Liberty's CLK widths lost captures, and CLK-to-Q grew to 1.55 times the table.
+     - high
+     - CLK-low width from a running clock, CLK-to-Q within 5%.
+     - spec rows ``clock_run_captures``, ``clock_run_clk_q``

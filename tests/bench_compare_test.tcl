@@ -264,7 +264,7 @@ test "compare cross: the kit pair's leakage and area agree with the kit Liberty"
     near [expr {[liberty::value $flop area] + [liberty::value $mux area]}] $area 0.001 "area"
 }
 
-test "compare cross: the latest captured D0 rise agrees with the typical Liberty's setup" {
+test "compare cross: at the typical Liberty's D0 rise setup, CLK-to-Q into 1 fF is within 10% of the table" {
     set library [liberty::read [readfile lib/regcells_typ_1p20V_25C.lib]]
     set cell [lindex [liberty::groups $library cell regcells_mxdfr_1] 0]
     set setup ""
@@ -273,17 +273,30 @@ test "compare cross: the latest captured D0 rise agrees with the typical Liberty
             set setup [expr {1000 * [lindex [dict get [liberty::lookup [lindex [liberty::groups $timing rise_constraint] 0]] values] 0 0]}]
         }
     }
-    if {$setup eq ""} {
-        error "the typical Liberty has no setup_rising group on D0"
+    set table ""
+    foreach timing [liberty::groups [comparecases::pin $cell Q] timing] {
+        if {[liberty::value $timing timing_type] eq "rising_edge"} {
+            set table [expr {1000 * [lindex [dict get [liberty::lookup [lindex [liberty::groups $timing cell_rise] 0]] values] 0 0]}]
+        }
+    }
+    if {$setup eq "" || $table eq ""} {
+        error "the typical Liberty has no setup_rising group on D0 or no CLK-to-Q on Q"
     }
     set latest [expr {round(-$setup)}]
     lassign [comparecases::corner latest typ_1p20V_25C] folder settings
     with_env $settings {
-        set results [compare::probe $folder mxdfr_d0 latest [compare::probes rise [list [expr {$latest - 10}] [expr {$latest + 10}]]]]
+        set results [compare::probe $folder mxdfr_d0 latest [compare::probes rise [list [expr {$latest - 2}] [expr {$latest + 10}]]] $compare::light]
         compare::finish $folder mxdfr_d0
     }
-    puts [format "      D0 rise: Liberty setup %.1f ps; arrivals %d and %d ps give %s" $setup [expr {$latest - 10}] [expr {$latest + 10}] [lmap result $results {dict get $result captured}]]
-    same {1 0} [lmap result $results {dict get $result captured}] "captured, missed"
+    lassign [lmap result $results {dict get $result clock_q}] early late
+    puts [format "      D0 rise: Liberty setup %.1f ps, table %.1f ps; CLK-to-Q %.1f ps at %d ps and %.1f ps at %d ps" \
+        $setup $table $early [expr {$latest - 2}] $late [expr {$latest + 10}]]
+    if {$early > 1.1 * $table * 1.02} {
+        error "CLK-to-Q is $early ps 2 ps before the setup, over 1.1 times the table's $table ps"
+    }
+    if {$late < 1.1 * $table * 0.98} {
+        error "CLK-to-Q is $late ps 10 ps after the setup, within 1.1 times the table's $table ps"
+    }
 }
 
 test "compare cross: the held QB move agrees with the held-one bench into 23.4 fF" {

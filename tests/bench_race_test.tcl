@@ -145,7 +145,7 @@ test "d0 hold cross: CLK-to-Q fall into 1 fF agrees with the typical Liberty" {
     }
 }
 
-test "setup cross: the D0 rise setup at the first grid point matches the window bench" {
+test "setup cross: the D0 rise setup at the first grid point lies before the window bench's latest capture" {
     set netlist [file normalize build/extracted/regcells_mxdfr_1.spice]
     if {![file readable $netlist]} {
         error "$netlist is missing: run make extract"
@@ -178,8 +178,10 @@ test "setup cross: the D0 rise setup at the first grid point matches the window 
     if {$setup eq ""} {
         error "the typical Liberty has no setup_rising group on D0"
     }
+    # The Liberty's setup is where CLK-to-Q has grown by 10%, which the
+    # compare cross test checks; the capture boundary lies later
     puts [format "      D0 rise: latest capture %d ps in the window bench, setup %.1f ps in Liberty" $latest $setup]
-    if {abs($latest + $setup) > 5} {
-        error "latest capture $latest ps against a setup of $setup ps"
+    if {-$setup >= $latest} {
+        error "the Liberty lets D0 arrive at [expr {-$setup}] ps, which the window bench does not capture after $latest ps"
     }
 }

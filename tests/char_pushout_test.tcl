@@ -160,3 +160,42 @@ test "push-out: the later arcs read the CLK-to-Q tables of the first output, and
     set description [dict replace $pushtest::flop arcs [list {kind constraint from D1}]]
     fails {no arc gave a CLK-to-Q table of Q} {references [dict create cell $description] {}}
 }
+
+test "width: the CLK-low width runs a clock of equal phases and times its last edge within 5%" {
+    arcs::require width
+    set context [pushtest::context]
+    set arc {kind width from CLK}
+    set cases [arcs::width::cases $pushtest::flop $arc]
+    same {{high storing 1} {high storing 0} {low running storing 0} {low running storing 1}} \
+        [lmap case $cases {dict get $case name}] "cases"
+    set made [probe::made $context $arc width 3 0 0 -600.0]
+    same 0.001 [dict get $made load] "load of the running clock"
+    set clock [lsort -real -index 1 [lmap ramp [dict get $made ramps] {
+        if {[lindex $ramp 0] ne "CLK"} continue
+        set ramp
+    }]]
+    same {1 0 1 0 1} [lmap ramp $clock {lindex $ramp 3}] "CLK levels"
+    for {set index 1} {$index < [llength $clock]} {incr index} {
+        near 600e-12 [expr {[lindex $clock $index 1] - [lindex $clock [expr {$index - 1}] 1]}] 1e-6 "phase $index"
+    }
+    # D1 moves in the middle of each low phase, and the state holds the other level
+    set data [lmap ramp [dict get $made ramps] {
+        if {[lindex $ramp 0] eq "CLK"} continue
+        set ramp
+    }]
+    same 2 [llength [lsort -unique -real [lmap ramp $data {lindex $ramp 1}]]] "data changes"
+    near [expr {[lindex $clock 1 1] + 300e-12}] [lindex [lsort -real -index 1 $data] 0 1] 1e-6 "first data change"
+    same 0 [dict get $made held] "level held before the running clock that ends storing a one"
+    set job [pushtest::job $arc 3]
+    set probe [lindex [dict get $job probes] 0]
+    set narrow [probe::made $context $arc width 3 0 0 0.0]
+    set last [lindex [lsort -real -index 1 [lmap ramp [dict get $narrow ramps] {
+        if {[lindex $ramp 0] ne "CLK" || [lindex $ramp 3] != 1} continue
+        set ramp
+    }]] end 1]
+    near [expr {$last + [flop::sharp] / 2}] [expr {[dict get $probe clock] + [dict get $narrow capture]}] 1e-9 "timed edge"
+    near [expr {1.05 * 0.3e-9}] [dict get $probe limit] 1e-9 "limit of the last edge, Q rising"
+    set groups [probe::groups $context $arc width]
+    same {1 1 1 1} [lmap group $groups {llength $group}] "state jobs of the clock widths, none shared across loads"
+    same {0 1 2 3} [lsort [concat {*}$groups]] "cases of the state jobs"
+}

@@ -164,7 +164,7 @@ test "verilog: a setup without its hold is refused" {
 test "datasheet: figures of three small libraries" {
     set out $viewcases::scratch/cells.rst
     set output [exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries]
-    if {![regexp {wrote 75 figures of 3 corners} $output]} {
+    if {![regexp {wrote 78 figures of 3 corners} $output]} {
         error "datasheet output: $output"
     }
     set text [readfile $out]
@@ -203,6 +203,7 @@ test "datasheet: figures of three small libraries" {
         {{Removal of RESET_B} ps -21.0 -33.6 -14.7}
         {{Pulse width, CLK high} ps 310.0 496.0 217.0}
         {{Pulse width, CLK low} ps 280.0 448.0 196.0}
+        {{Shortest period of a 50% CLK} ps 620.0 992.0 434.0}
         {{Pulse width, RESET_B low} ps 205.0 328.0 143.5}
         {{Energy of a CLK rise that raises Q} fJ 73.70 69.10 84.20}
         {Leakage pW 766.9 5321.4 88.2}
@@ -301,7 +302,7 @@ test "datasheet: a gate beside a kit cell, interpolated along the load in either
     set out $viewcases::scratch/kit.rst
     set output [exec tclsh char/datasheet.tcl $out {*}$viewcases::libraries \
         -kit {*}$viewcases::libraries -pair small_inv small_inv 0.0122]
-    if {![regexp {wrote 81 figures of 3 corners} $output]} {
+    if {![regexp {wrote 84 figures of 3 corners} $output]} {
         error "datasheet output: $output"
     }
     set text [readfile $out]

@@ -88,7 +88,7 @@ module regcells_mxdfr_1 (Q, D0, D1, S, CLK, RESET_B);
 		$setuphold(posedge CLK &&& check_S, posedge S &&& check_S, -0.006, 0.266, notifier);
 		$setuphold(posedge CLK &&& check_S, negedge S &&& check_S, 0.044, 0.200, notifier);
 		$width(posedge CLK, 0.178, 0, notifier);
-		$width(negedge CLK, 0.308, 0, notifier);
+		$width(negedge CLK, 0.596, 0, notifier);
 		$recrem(posedge RESET_B, posedge CLK, -0.087, 0.344, notifier);
 		$width(negedge RESET_B, 0.184, 0, notifier);
 	endspecify

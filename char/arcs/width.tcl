@@ -6,6 +6,15 @@ namespace eval arcs::width {
     # Slew of the pulse edges (ns). Sign-off checks pulses with 50 ps edges,
     # which need up to 16 ps more than 18.6 ps edges on the clear.
     variable slew 0.05
+    # Edges of the running clock, each a period of twice the width, and the
+    # greatest CLK-to-Q of its last edge over the table's
+    variable cycles 3
+    variable pushout 1.05
+}
+
+# The running clock is timed against the CLK-to-Q tables
+proc arcs::width::needs {} {
+    return rising_edge
 }
 
 proc arcs::width::seed {} {
@@ -26,9 +35,13 @@ proc arcs::width::axes {description arc} {
     return [list [list $sharp] [list $sharp]]
 }
 
-# Clock: a high pulse that stores each level, and a low time between two
-# edges that store each level in turn. Clear: a low pulse that clears a
-# stored one with the clock low and with it high.
+# Clock: a high pulse that stores each level, and a running clock whose high
+# and low phases both last the width, with one data pin toggling in each low
+# phase, whose last edge stores each level. That edge must store its level
+# with CLK-to-Q at most 5% over the table, because the pulse generator
+# recovers in the low phase, and a short one makes the next capture slow or
+# lost. Clear: a low pulse that clears a stored one with the clock low and
+# with it high.
 proc arcs::width::cases {description arc} {
     set pin [dict get $arc from]
     lassign [flop::clear $description] clear active
@@ -37,8 +50,11 @@ proc arcs::width::cases {description arc} {
         foreach level {1 0} {
             lappend found [dict create name "high storing $level" pulse high old [expr {!$level}] new $level]
         }
+        set output [lindex [cell::outputs $description] 0]
         foreach level {0 1} {
-            lappend found [dict create name "low storing $level" pulse low old [expr {!$level}] new $level]
+            lappend found [dict create name "low running storing $level" pulse low old [expr {!$level}] new $level \
+                aim captured timed [expr {[flop::output $description $output $level] ? "rise" : "fall"}] \
+                pushout $arcs::width::pushout]
         }
     } elseif {$pin eq $clear} {
         foreach level {0 1} {
@@ -74,16 +90,35 @@ proc arcs::width::deck {context arc case slew clock_slew x} {
             set last [expr {$rise + $width + $sharp}]
         }
         low {
-            # The first edge stores the old level from the new one, so both edges change Q
-            set prepared [flop::prepare $description $new $load]
+            # Sharp edges and the first index load, as in the CLK-to-Q table.
+            # Each edge stores the level that the one before did not, and
+            # the last one the new level. One data pin toggles: the first
+            # state that stores a one and the state one pin away from it.
+            set load [lindex $library::loads 0]
+            set sharp [flop::sharp]
+            set settle [flop::settling $load]
+            set one [lindex [flop::states $description 1] 0]
+            set pair [list $one [flop::prior $description $one]]
+            set states [list [lindex $pair [expr {![dict get $case new]}]] [lindex $pair [dict get $case new]]]
+            set cycles $arcs::width::cycles
+            set start [lindex $states [expr {$cycles % 2}]]
+            set stored [lindex $states [expr {($cycles - 1) % 2}]]
+            set prepared [flop::prepare $description $start $load]
             set ready [dict get $prepared ready]
-            set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $new $old $ready]]
-            set held [dict get $case new]
+            set prepare [list {*}[dict get $prepared ramps] {*}[flop::change $start $stored $ready]]
+            set held [dict get $case [expr {$cycles % 2 ? "old" : "new"}]]
             set first [expr {$ready + 1e-9}]
-            set fall [expr {$first + $sharp + $settle}]
-            set rise [expr {$fall + $width}]
-            set ramps [list [list $clock $first $sharp 1] {*}[flop::change $old $new [expr {$fall - 1e-9}]] \
-                [list $clock $fall $sharp 0] [list $clock $rise $sharp 1]]
+            set ramps {}
+            for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+                set rise [expr {$first + 2 * $cycle * $width}]
+                lappend ramps [list $clock $rise $sharp 1]
+                if {$cycle < $cycles - 1} {
+                    set from [lindex $states [expr {($cycles - 1 - $cycle) % 2}]]
+                    set to [lindex $states [expr {($cycles - $cycle) % 2}]]
+                    lappend ramps [list $clock [expr {$rise + $width}] $sharp 0] \
+                        {*}[flop::change $from $to [expr {$rise + 1.5 * $width}]]
+                }
+            }
             set last [expr {$rise + $sharp}]
         }
         clear {

@@ -140,7 +140,9 @@ A constraint is the point where CLK-to-Q has grown by 10%, not the capture bound
 | `hold_rising` | the earliest x at which the old level is stored within the push-out |
 | `recovery_rising` | the latest release of the clear at which the edge stores a one within the push-out, negated |
 | `removal_rising` | the earliest release that the edge leaves alone, with Q within 10% of VDD of zero from the CLK 50% point on |
-| `min_pulse_width` | the least width between 50% points at the heaviest load, with sharp edges: the clock high while storing either level, low between two edges that store each level in turn, and the clear active on a stored one with the clock low and high |
+| `min_pulse_width` | the least width between 50% points: the clock high while storing either level and the clear active on a stored one with the clock low and high, each at the heaviest load with 50 ps edges; and the clock low, from a running clock whose high and low phases both last the width, with 18.6 ps edges and 1 fF, whose last of three edges must store each level with CLK-to-Q at most 5% over the table |
+
+The pulse generator's delay chain recovers while the clock is low, and a clock that runs with short low phases makes each capture slow or lost, even where a single low pulse of that width works. The running clock toggles the data in the middle of each low phase, so each edge stores the level that the one before did not, and a probe whose last edge finds Q at its level already ends late. A clock with equal phases therefore needs a period of twice the greater width, which the datasheet gives as the shortest period.
 
 For each edge of a data input, one side state is taken for each level that the edge can store, so a select pin has a case storing a one and one storing a zero, and each table holds the greatest value over its cases. Recovery and removal are two cases of one deck, each searched on its own.
 
