@@ -7,26 +7,6 @@ namespace eval runcases {
     variable figures {high 0.178 low 0.308 rise 0.3 fall 0.2}
 }
 
-# The time and level pairs (ns, V) of a PWL source of a deck
-proc runcases::points {deck name} {
-    if {![regexp -line "^$name \\S+ \\S+ pwl\\((.*)\\)$" $deck -> points]} {
-        error "no PWL source $name"
-    }
-    return [concat {*}[lmap {time level} $points {list [string trimright $time n] $level}]]
-}
-
-# The first time (ns) at which some PWL points pass a level
-proc runcases::crossing {points level} {
-    foreach {time value} $points {
-        if {[info exists last] && ($last - $level) * ($value - $level) < 0} {
-            return [expr {$start + ($time - $start) * ($level - $last) / ($value - $last)}]
-        }
-        set start $time
-        set last $value
-    }
-    error "the source never passes $level"
-}
-
 # Values of six edges that store 1, 0, 1, 0, 1, 0 with the given CLK-to-Q (s)
 proc runcases::values {rise fall} {
     set values [dict create]
@@ -88,11 +68,11 @@ test "clock_run: a wrong level at an edge counts, and a level without a crossing
 
 test "clock_run: the deck toggles D1 in the middle of each CLK-low phase" {
     set deck [clock_run::deck 1.2 header.spice flop.spice 1.0]
-    set clock [runcases::points $deck vclk]
-    set data [runcases::points $deck vd1]
+    set clock [pwl_points $deck vclk]
+    set data [pwl_points $deck vd1]
     # D1 rises at 0.1 ns, CLK first at 1.5 ns and D1 falls at 2.25 ns
-    near 0.1 [runcases::crossing $data 0.6] 1e-6 "D1 set up"
-    near 1.5 [runcases::crossing $clock 0.6] 1e-6 "first CLK edge"
-    near 2.25 [runcases::crossing [lrange $data 6 end] 0.6] 1e-6 "first D1 change, 0.75 periods after the edge"
+    near 0.1 [pwl_crossing $data 0.6] 1e-6 "D1 set up"
+    near 1.5 [pwl_crossing $clock 0.6] 1e-6 "first CLK edge"
+    near 2.25 [pwl_crossing [lrange $data 6 end] 0.6] 1e-6 "first D1 change, 0.75 periods after the edge"
     same 6 [regexp -all -line {^meas tran d[0-5] trig v\(clk\) val=0\.6 rise=1 } $deck] "CLK-to-Q measures"
 }

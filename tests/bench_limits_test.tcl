@@ -12,26 +12,6 @@ namespace eval limitcases {
     variable held [dict create x2_drop 1.5e-05 q_stop_min 1.2 q_one 1.2 q_zero 0.0]
 }
 
-# Read the points of a PWL source, with times in ns
-proc limitcases::points {deck name} {
-    if {![regexp -line "^$name \\S+ \\S+ pwl\\((.*)\\)$" $deck -> points]} {
-        error "no PWL source $name"
-    }
-    return [concat {*}[lmap {time level} $points {list [string trimright $time n] $level}]]
-}
-
-# Find the time (ns) at which a PWL source passes a level
-proc limitcases::crossing {points level} {
-    foreach {time value} $points {
-        if {[info exists last] && ($last - $level) * ($value - $level) < 0} {
-            return [expr {$start + ($time - $start) * ($level - $last) / ($value - $last)}]
-        }
-        set start $time
-        set last $value
-    }
-    error "the source never passes $level"
-}
-
 test "bench limits: a one is captured with Q at 90% of VDD and missed just below" {
     set vdd $limitcases::vdd
     set values [dict create q_before 0 q_low [expr {0.9 * $vdd}] q_high $vdd]
@@ -66,8 +46,8 @@ test "bench limits: a previous Q of 1 just below 90% of VDD stops the window ben
 
 test "bench limits: the window deck moves the selected input at the arrival time" {
     set deck [window::deck $limitcases::one 37 1.2 header.spice cells.spice]
-    set points [limitcases::points $deck vsel]
-    near 3.037 [limitcases::crossing [lrange $points 4 end] 0.6] 1e-9 "arrival of the data"
+    set points [pwl_points $deck vsel]
+    near 3.037 [pwl_crossing [lrange $points 4 end] 0.6] 1e-9 "arrival of the data"
     same 1.2 [lindex $points end] "final level of the data"
     if {![regexp -line {^vother other 0 0$} $deck]} {
         error "the other input does not hold the opposite value"
@@ -75,7 +55,7 @@ test "bench limits: the window deck moves the selected input at the arrival time
     if {![regexp -line {^xdut sel other s clk reset_b q vdd 0 regcells_mxdfr_1$} $deck]} {
         error "the selected input is not D0 with S 0"
     }
-    near 3.0 [limitcases::crossing [lrange [limitcases::points $deck vclk] 8 end] 0.6] 1e-9 "judged CLK edge"
+    near 3.0 [pwl_crossing [lrange [pwl_points $deck vclk] 8 end] 0.6] 1e-9 "judged CLK edge"
 }
 
 test "bench limits: with S 1 the data moves on D1" {
@@ -83,7 +63,7 @@ test "bench limits: with S 1 the data moves on D1" {
     if {![regexp -line {^xdut other sel s clk reset_b q vdd 0 regcells_mxdfr_1$} $deck]} {
         error "the selected input is not D1 with S 1"
     }
-    same 0 [lindex [limitcases::points $deck vsel] end] "final level of the data"
+    same 0 [lindex [pwl_points $deck vsel] end] "final level of the data"
 }
 
 test "bench limits: x2_hold counts no error with Q at its limits" {
@@ -109,7 +89,7 @@ test "bench limits: x2_hold gives X2 as a share of VDD" {
 
 test "bench limits: the x2_hold sink is 1 nA over the 10 us stop" {
     set deck [x2_hold::deck 1.2 header.spice cells.spice]
-    set points [limitcases::points $deck isink]
+    set points [pwl_points $deck isink]
     same {0 0 1.59 0 1.6 1n 10001.6 1n 10001.61 0} $points "sink"
     if {![regexp -line {^xdut d d 0 clk reset_b q vdd 0 x2 regcells_mxdfr_1_x2$} $deck]} {
         error "the cell is not the copy with X2 as a port"
@@ -133,11 +113,11 @@ test "bench limits: reset_clocked stops when Q before the reset is just below 90
 
 test "bench limits: the reset deck holds RESET_B low over six rising CLK edges" {
     set deck [reset_clocked::deck 1 1.2 header.spice cells.spice]
-    set reset [limitcases::points $deck vreset]
-    set fall [limitcases::crossing [lrange $reset 4 end] 0.6]
-    set rise [limitcases::crossing [lrange $reset 8 end] 0.6]
+    set reset [pwl_points $deck vreset]
+    set fall [pwl_crossing [lrange $reset 4 end] 0.6]
+    set rise [pwl_crossing [lrange $reset 8 end] 0.6]
     set edges 0
-    set clock [limitcases::points $deck vclk]
+    set clock [pwl_points $deck vclk]
     foreach {time value} [lrange $clock 2 end] {
         if {$time > $fall && $time < $rise && $value == 1.2 && [info exists before] && $before == 0} {
             incr edges

@@ -213,18 +213,18 @@ test "bench session: Q at the start of a probe holds its stored level up to 10% 
 test "bench session: a probe from the stored state keeps the times of the full deck" {
     set combination [dict create data 1 select 0 previous 0 slew 0.0966]
     set full [window::deck $combination 37 1.2 header.spice cells.spice]
-    set data [limitcases::points $full vsel]
-    set clock [limitcases::points $full vclk]
-    set data_full [limitcases::crossing [lrange $data 4 end] 0.6]
-    set edge_full [limitcases::crossing [lrange $clock 8 end] 0.6]
+    set data [pwl_points $full vsel]
+    set clock [pwl_points $full vclk]
+    set data_full [pwl_crossing [lrange $data 4 end] 0.6]
+    set edge_full [pwl_crossing [lrange $clock 8 end] 0.6]
 
     set commands [window::probe_commands $combination 37 1.2]
     regexp {alter @vd0\[pwl\] = \[ (.*) \]} [lindex $commands 0] -> data
     regexp {alter @vclk\[pwl\] = \[ (.*) \]} [lindex $commands 1] -> clock
     set data [concat {*}[lmap {time level} $data {list [string trimright $time n] $level}]]
     set clock [concat {*}[lmap {time level} $clock {list [string trimright $time n] $level}]]
-    near [expr {$data_full - $window::store}] [limitcases::crossing $data 0.6] 1e-9 "data arrival"
-    near [expr {$edge_full - $window::store}] [limitcases::crossing $clock 0.6] 1e-9 "judged edge"
+    near [expr {$data_full - $window::store}] [pwl_crossing $data 0.6] 1e-9 "data arrival"
+    near [expr {$edge_full - $window::store}] [pwl_crossing $clock 0.6] 1e-9 "judged edge"
     same "tran 1p 3.9n 0 20p" [lindex $commands 3] "transient to the end of the full deck"
     same 1 [regexp {^meas tran q_low min v\(q\) from=2\.6n to=3\.9n$} [lindex $commands 6]] "settled window"
 }
@@ -239,7 +239,7 @@ test "bench session: the stored deck sets every node, holds RESET_B high and mov
     same 1 [regexp -line {^vreset reset_b 0 1.2$} $deck] "RESET_B"
     same 1 [regexp -line {^vs s 0 1.2$} $deck] "S"
     same 1 [regexp -line {^vd0 d0 0 1.2$} $deck] "D0 at the opposite of the data"
-    same 0 [lindex [limitcases::points $deck vd1] end] "final level of D1"
+    same 0 [lindex [pwl_points $deck vd1] end] "final level of D1"
     if {[regexp -nocase {uic} $deck]} {
         error "the stored deck uses uic"
     }

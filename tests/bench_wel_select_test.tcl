@@ -29,11 +29,11 @@ test "wel_select: the deck taps 16 S pins along the wire and times the far one" 
 
 test "wel_select: D moves behind the closed latch 1.5 ns before each opening" {
     set deck [wel_select::deck 1.2 header.spice latch.spice flop.spice]
-    set gate [limitcases::points $deck vgate]
-    set data [limitcases::points $deck vd]
-    set opens [list [limitcases::crossing [lrange $gate 4 end] 0.6] [limitcases::crossing [lrange $gate 12 end] 0.6]]
-    set closes [list [limitcases::crossing $gate 0.6] [limitcases::crossing [lrange $gate 8 end] 0.6]]
-    set moves [list [limitcases::crossing $data 0.6] [limitcases::crossing [lrange $data 4 end] 0.6]]
+    set gate [pwl_points $deck vgate]
+    set data [pwl_points $deck vd]
+    set opens [list [pwl_crossing [lrange $gate 4 end] 0.6] [pwl_crossing [lrange $gate 12 end] 0.6]]
+    set closes [list [pwl_crossing $gate 0.6] [pwl_crossing [lrange $gate 8 end] 0.6]]
+    set moves [list [pwl_crossing $data 0.6] [pwl_crossing [lrange $data 4 end] 0.6]]
     foreach closing $closes moving $moves opening $opens {
         if {$moving <= $closing || $moving >= $opening} {
             error "D moves at $moving ns, not between the close at $closing ns and the opening at $opening ns"

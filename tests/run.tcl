@@ -65,6 +65,26 @@ proc near {expected actual share {what value}} {
     }
 }
 
+# Read the points of a PWL source of a deck, with times in ns
+proc pwl_points {deck name} {
+    if {![regexp -line "^$name \\S+ \\S+ pwl\\((.*)\\)$" $deck -> points]} {
+        error "no PWL source $name"
+    }
+    return [concat {*}[lmap {time level} $points {list [string trimright $time n] $level}]]
+}
+
+# Find the time (ns) at which PWL points first pass a level
+proc pwl_crossing {points level} {
+    foreach {time value} $points {
+        if {[info exists last] && ($last - $level) * ($value - $level) < 0} {
+            return [expr {$start + ($time - $start) * ($level - $last) / ($value - $last)}]
+        }
+        set start $time
+        set last $value
+    }
+    error "the source never passes $level"
+}
+
 proc readfile {path} {
     set fh [open $path]
     set text [read $fh]
