@@ -1,4 +1,4 @@
-# Register chain: OpenSTA's period against ngspice on the extracted cells
+# Register chain against OpenSTA
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 

@@ -1,4 +1,4 @@
-# Running clock: the shortest periods of the committed Liberty on the extracted flip-flop
+# Running clock at the shortest periods
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 

@@ -186,9 +186,9 @@ proc probe::stored {context arc kind numbers nodes job values} {
 
 # The cases of an arc that capture a stored state, in groups that share one
 # state job, each in the order of its captures. A case joins a group where
-# the group's last case has the same start levels and load, each of its preparing
-# ramps is one of the case's, the case's other ramps start at that capture or
-# later, and the case captures after it.
+# the group's last case has the same start levels and load, each of its
+# preparing ramps is one of the case's, the case's other ramps start at that
+# capture or later, and the case captures after it.
 proc probe::groups {context arc kind} {
     set count [llength [arcs::${kind}::cases [dict get $context cell] $arc]]
     set found {}

@@ -25,7 +25,7 @@ proc search::tolerance {value} {
 }
 
 # The greatest x on the early side and the least other x, with a check that
-# no early outcome lies above a late one
+# no outcome of the early side lies above one of the other
 proc search::ends {history {side {captured}}} {
     set captured ""
     set missed ""

@@ -246,7 +246,7 @@ Faults found in use
      - Fix
      - Covered by
    * - 20
-     - Constraints at the capture boundary: OpenSTA passed a chain that lost its data at tt and ss.
+     - With constraints at the capture boundary, OpenSTA passed a chain that lost its data at tt and ss.
      - high
      - Constraints where CLK-to-Q grows by 10%.
      - spec row ``chain_stores``
