@@ -30,7 +30,8 @@ VERILOG := $(BUILD)/verilog/regcells.v
 
 DATASHEET := $(BUILD)/doc/cells.rst
 
-all: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEET) $(BUILD)/extracted/kit.done $(BUILD)/pin_access/report.txt
+all: $(LEF) $(LIBERTY) $(VERILOG) $(DATASHEET) $(BUILD)/extracted/kit.done $(BUILD)/pin_access/report.txt \
+    $(BUILD)/wide_space/report.txt
 
 schematics: $(SCHEMATICS)
 layouts: $(LAYOUTS)
@@ -76,6 +77,17 @@ $(BUILD)/pin_access/report.txt: $(LEF) tech/pin_access.tcl
 	    openroad -exit -no_splash -no_init tech/pin_access.tcl > $(@D)/openroad.log 2>&1 \
 	    || { tail -n 20 $(@D)/openroad.log; rm -f $@; exit 1; }
 	cat $@
+
+# Check the wide-metal space of every cell and side-by-side pair, which the
+# kit's KLayout deck misses between two wide lines
+DRC_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+
+$(BUILD)/wide_space/report.txt: $(LAYOUTS) tech/wide_space.py
+	@mkdir -p $(@D)
+	klayout -b -r tech/wide_space.py -rd rules=$(DRC_RULES) -rd report=$(@D)/check.txt \
+	    -rd cells="$(LAYOUTS)" > $(@D)/klayout.log 2>&1 || { cat $(@D)/klayout.log; exit 1; }
+	mv $(@D)/check.txt $@
+	tail -n 5 $@
 
 # Extract the kit cells that the compare bench sets beside the flip-flop
 $(BUILD)/extracted/kit.done: $(CONFIG)

@@ -255,3 +255,12 @@ Faults found in use
      - high
      - CLK-low width from a running clock, CLK-to-Q within 5%.
      - spec rows ``clock_run_captures``, ``clock_run_clk_q``
+   * - 22
+     - Two ``regcells_inv_1`` side by side, the second mirrored, left 0.19 um between
+       their 0.45 um outputs, under the 0.22 um of M1.e. The kit's KLayout deck and
+       sign-off passed them.
+     - high
+     - Wide Metal1 keeps 0.13 from a cell side, and the inverter's output ends there.
+     - ``make``'s wide-space check of every cell and side-by-side pair, and the unit
+       test ``tests/tech_wide_space_test.tcl`` with the patch
+       ``tests/faults/inv_wide_output.patch``

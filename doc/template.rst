@@ -65,12 +65,27 @@ both orientations.
        with the contact 0.15 from the gate instead of 0.11
    * - Edge keep-out
      - Activ 0.105, GatPoly 0.09 and signal Metal1 0.09 from every cell edge
+   * - Wide Metal1 at a side
+     - 0.13 from the side, for a line wider than 0.30 that runs more than 1.0 along it
 
 Magic draws pSD 0.30 around every PMOS gate. Where the PMOS Activ starts below
 y = 1.99, that pSD reaches below the band, and a PMOS gate closer than 0.455 to the
 cell's side then leaves pSD 0.30 from the same pSD of a mirrored neighbour, short of
 the 0.31 of pSD.b. Keep such a gate 0.455 from the side, or start its Activ at 1.99
 or above.
+
+A Metal1 line wider than 0.30 that runs more than 1.0 along a side must keep 0.13
+from it. The next cell may then hold a narrow line 0.09 from the side, or the same
+wide line in a mirrored copy, and either stays 0.22 away (M1.e). The output of
+``regcells_inv_1`` is such a line. Rows need no such rule, because the shared rail
+lies between them.
+
+The kit's KLayout deck does not report M1.e or Mn.e between two lines that are both
+wider than the threshold (IHP Open PDK issue "KLayout DRC misses M1.e spacing
+violations"), and sign-off runs that deck. ``make`` therefore runs
+``tech/wide_space.py``, which measures every Metal1 and Metal2 space of each cell
+alone and of every side-by-side pair in both flips, and fails on a space under M1.e
+or Mn.e. Its report is ``build/wide_space/report.txt``.
 
 The NMOS diffusion contacts sit 0.45 above the VSS rail's centre, so that their
 Metal1 clears the rail by 0.18 (M1.b). The PMOS limit of 3.06 keeps the pSD that

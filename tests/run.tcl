@@ -131,7 +131,7 @@ proc characterise {env args} {
 
 file delete -force $harness::scratch
 file mkdir $harness::scratch
-foreach file [lsort [concat [glob -directory tests char_*.tcl] [glob -directory tests bench_*_test.tcl]]] {
+foreach file [lsort [concat [glob -directory tests char_*.tcl] [glob -directory tests bench_*_test.tcl] [glob -directory tests tech_*_test.tcl]]] {
     puts "== [file tail $file]"
     source $file
 }

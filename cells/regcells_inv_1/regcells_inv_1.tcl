@@ -28,7 +28,7 @@ regcells::pin A input 0.095 1.36 0.61 1.58
 # Drains and output pin
 regcells::diff_contact ndiffc 0.895 0.52 1.12
 regcells::diff_contact pdiffc 0.895 2.01 2.91
-regcells::pin Y output 0.895 0.47 1.345 2.96
+regcells::pin Y output 0.895 0.47 1.31 2.96
 
 regcells::finish CORE {A Y VDD VSS}
 quit -noprompt

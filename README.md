@@ -43,9 +43,12 @@ make test    # unit tests, full build, signoff run
 
 `make` writes everything into `build/`, and it also routes one row of every row cell
 with OpenROAD (`tech/pin_access.tcl`), which fails when the router cannot reach a
-pin from a Metal2 track. The committed views in `lib/`, `lef/` and
-`verilog/` must equal the rebuilt ones, and `make views` copies the rebuilt ones over
-them. It also copies the seeds of the constraint searches to `char/seeds/`, from which
+pin from a Metal2 track. It also measures the Metal1 and Metal2 space beside wide
+lines in every cell and side-by-side pair (`tech/wide_space.py`), because the kit's
+KLayout deck misses M1.e and Mn.e between two wide lines.
+
+The committed views in `lib/`, `lef/` and `verilog/` must equal the rebuilt ones, and
+`make views` copies the rebuilt ones over them. It also copies the seeds of the constraint searches to `char/seeds/`, from which
 the next characterisation starts.
 
 `make compare` runs the compare bench at tt, ss and ff and writes `doc/compare.rst`,
@@ -77,7 +80,8 @@ The characteriser and `make` take their worker count from `nproc`, which follows
 | xschem | schematics and their netlists |
 | Magic | layout from Tcl scripts, GDS and LEF |
 | ngspice | characterisation and benches |
-| KLayout, netgen | run by `signoff` for DRC and LVS |
+| KLayout | run by `signoff` for DRC, and by `make` for the wide-metal space |
+| netgen | run by `signoff` for LVS |
 | OpenROAD | the pin access run of the row cells |
 | OpenSTA (`sta`) | the `chain` bench, which times a register chain with the committed Liberty |
 | Tcl 8.6 with tcllib | the characteriser, the Liberty and Verilog writers, the unit tests |
