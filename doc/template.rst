@@ -74,11 +74,10 @@ cell's side then leaves pSD 0.30 from the same pSD of a mirrored neighbour, shor
 the 0.31 of pSD.b. Keep such a gate 0.455 from the side, or start its Activ at 1.99
 or above.
 
-A Metal1 line wider than 0.30 that runs more than 1.0 along a side must keep 0.13
-from it. The next cell may then hold a narrow line 0.09 from the side, or the same
-wide line in a mirrored copy, and either stays 0.22 away (M1.e). The output of
-``regcells_inv_1`` is such a line. Rows need no such rule, because the shared rail
-lies between them.
+The next cell may hold a narrow signal line at its keep-out, or the same wide line
+in a mirrored copy. The rule for wide Metal1 at a side keeps either 0.22 away
+(M1.e). The output of ``regcells_inv_1`` is such a wide line. Rows need no such
+rule, because the shared rail lies between them.
 
 The kit's KLayout deck does not report M1.e or Mn.e between two lines that are both
 wider than the threshold (IHP Open PDK issue "KLayout DRC misses M1.e spacing
