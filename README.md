@@ -48,8 +48,8 @@ lines in every cell and side-by-side pair (`tech/wide_space.py`), because the ki
 KLayout deck misses M1.e and Mn.e between two wide lines.
 
 The committed views in `lib/`, `lef/` and `verilog/` must equal the rebuilt ones, and
-`make views` copies the rebuilt ones over them. It also copies the seeds of the constraint searches to `char/seeds/`, from which
-the next characterisation starts.
+`make views` copies the rebuilt ones over them. It also copies the seeds of the
+constraint searches to `char/seeds/`, from which the next characterisation starts.
 
 `make compare` runs the compare bench at tt, ss and ff and writes `doc/compare.rst`,
 which sets the extracted flip-flop beside the kit's `sg13g2_mux2_1` with
